@@ -1,0 +1,99 @@
+rouse-zoom sar_offset: coarse latch offset with kit mismatch, inputs on the floating DAC top plates (design review R6)
+* cdac (cell) samples INP - INN = d (common mode 0.6 V, 1 kohm sources) with its top plates at VREF through int1's
+* top-plate switches (int1 cell, en low: OTA off, p2t low); p1t falls at 400 ns, p1b at 407 ns, p2b rises at 420 ns
+* with both codes 16 (differential DAC 0 V), so the top plates float at about -d (less the parasitic attenuation).
+* sar_latch (cell) on the plates as in zoom_adc.spice (latch inp = topn, inn = topp) fires sclk at 600 ns; its
+* kickback acts on the floating plates. Control edges 3 ns, 1 kohm. q is read at 950 ns.
+* One run of 1 us per d; d is found by bisection over -30..+30 mV (12 steps, mismatch fixed within the run).
+* vos_mv = latch input (v(topn) - v(topp), 5 ns before sclk rises) at the threshold: the mean of the last two
+* bracketing runs. 999 if q does not change sign over the bracket.
+.options method=gear reltol=1e-4
+Vavdd avdd 0 {vdd}
+VL lo 0 0
+VH hi 0 {vdd}
+Vref vrefs 0 1.2
+Rref vrefs vref 10
+Cref vref 0 100n
+Vinp inps 0 0.6
+Vinn inns 0 0.6
+Rinp inps inp 1k
+Rinn inns inn 1k
+Vp1t p1ts 0 PWL(0 {vdd} 400n {vdd} 403n 0)
+Rp1t p1ts p1t 1k
+Vp1b p1bs 0 PWL(0 {vdd} 407n {vdd} 410n 0)
+Rp1b p1bs p1b 1k
+Vp2b p2bs 0 PWL(0 0 420n 0 423n {vdd})
+Rp2b p2bs p2b 1k
+Vsclk sclks 0 PWL(0 0 600n 0 603n {vdd} 900n {vdd} 903n 0)
+Rsclk sclks sclk 1k
+IBS avdd ibias 10u
+Xbias ibias ib1 ib2 lo avdd 0 bias
+Xdac inp inn vref topp topn p1b p2b hi lo lo lo lo lo hi lo lo lo lo lo lo lo avdd 0 cdac
+Xint1 topp topn y1p y1n vref ib1 lo lo lo p1t lo lo avdd 0 int1
+Xsar topn topp sclk q avdd 0 sar_latch
+Xw_topp topp 0 cparasitic c=40f
+Xw_topn topn 0 cparasitic c=40f
+Xw_q q 0 cparasitic c=15f
+Xw_p1t p1t 0 cparasitic c=40f
+Xw_p1b p1b 0 cparasitic c=60f
+Xw_p2b p2b 0 cparasitic c=60f
+Xw_sclk sclk 0 cparasitic c=15f
+.control
+set num_threads=1
+op
+let vh0=v(avdd)/2
+set vh = "$&vh0"
+set dl = "-0.03"
+set dh = "0.03"
+set vtl = "0"
+set vth = "0"
+set bad = "0"
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  if $n = 0
+    let d=$dl
+  else
+    if $n = 1
+      let d=$dh
+    else
+      let d=($dl+$dh)/2
+    end
+  end
+  let vp=0.6+d/2
+  let vn=0.6-d/2
+  alter Vinp dc=$&vp
+  alter Vinn dc=$&vn
+  tran 1n 1u
+  meas tran qv find v(q) at=950n
+  let vtd=v(topn)-v(topp)
+  meas tran vt find vtd at=595n
+  let qb=qv gt $vh
+  echo "d_mv $&d q $&qb vtop $&vt"
+  if $n = 0
+    if qb = 1
+      set bad = "1"
+    end
+    set vtl = "$&vt"
+  end
+  if $n = 1
+    if qb = 0
+      set bad = "1"
+    end
+    set vth = "$&vt"
+  end
+  if $n > 1
+    if qb = 1
+      set dh = "$&d"
+      set vth = "$&vt"
+    else
+      set dl = "$&d"
+      set vtl = "$&vt"
+    end
+  end
+end
+let vos_mv=($vtl+$vth)/2*1000
+if $bad = 1
+  let vos_mv=999
+end
+echo "vos_mv = $&vos_mv"
+.endc
+.end

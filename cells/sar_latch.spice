@@ -1,0 +1,27 @@
+* sar_latch: StrongArm comparator with PMOS input pair and a NOR SR latch holding the decision.
+* Ports: inp, inn = inputs (floating DAC top plates, common mode ~1.2 V); clk = sclk (high: evaluate, low: reset,
+* SR latch holds q); q = 1 when V(inp) > V(inn), AVDD logic; avdd, vss = supplies. No static current.
+.subckt sar_latch inp inn clk q avdd vss
+XMc1 clkb clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1        $ clock complement, drives tail and reset gates
+XMc2 clkb clk avdd avdd sg13_hv_pmos w=3u l=0.4u ng=1       $ pull-down of clkb turns the tail on: fast nmos side matters
+XMt tail clkb avdd avdd sg13_hv_pmos w=6u l=0.4u ng=2       $ tail switch, on while clk high
+XM1 x1 inp tail avdd sg13_hv_pmos w=16u l=0.6u ng=4         $ input pair: WL = 9.6 um^2, sigma(dVt) = 4.5*sqrt(2/9.6) = 2.1 mV
+XM2 x2 inn tail avdd sg13_hv_pmos w=16u l=0.6u ng=4         $ same as XM1
+XM3 o1 o2 x1 avdd sg13_hv_pmos w=3u l=0.8u ng=1             $ cross-coupled pmos: WL 2.4 um^2 (w=2 l=0.4 gave ~5 mV total offset sigma)
+XM4 o2 o1 x2 avdd sg13_hv_pmos w=3u l=0.8u ng=1             $ same as XM3
+XM5 o1 o2 vss vss sg13_hv_nmos w=2u l=1u ng=1               $ cross-coupled nmos: WL 2 um^2, its dVt is the largest latch term
+XM6 o2 o1 vss vss sg13_hv_nmos w=2u l=1u ng=1            $ same as XM5
+XMr1 o1 clkb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1       $ reset o1 to vss while clk low
+XMr2 o2 clkb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1       $ reset o2 to vss while clk low
+XMr3 x1 clkb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1       $ reset x1: no memory between decisions
+XMr4 x2 clkb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1       $ reset x2: no memory between decisions
+* SR latch: o2 high (inp > inn) sets q, o1 high resets; both low during reset: hold
+XMa1 q o1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1          $ nor(o1, qb): small, equal load on o1 and o2
+XMa2 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1          $ nor(o1, qb)
+XMa3 xa o1 avdd avdd sg13_hv_pmos w=1.5u l=0.4u ng=1        $ nor(o1, qb): series pmos
+XMa4 q qb xa avdd sg13_hv_pmos w=1.5u l=0.4u ng=1           $ nor(o1, qb): series pmos
+XMb1 qb o2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1         $ nor(o2, q): mirror of the q gate
+XMb2 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1          $ nor(o2, q)
+XMb3 xb o2 avdd avdd sg13_hv_pmos w=1.5u l=0.4u ng=1        $ nor(o2, q): series pmos
+XMb4 qb q xb avdd sg13_hv_pmos w=1.5u l=0.4u ng=1           $ nor(o2, q): series pmos
+.ends sar_latch

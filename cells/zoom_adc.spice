@@ -1,0 +1,119 @@
+* rouse-zoom top level: the analog blocks, the level shifters, the kit's sg13g2 buffers on every logic output that
+* goes to an ls_up, estimated wire loads (the kit's cparasitic), and the controller through d_cosim on Icarus.
+* Not a listed cell: the decks .include it. The deck defines the model card `zoom_ctrl_cosim`
+*   .model zoom_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl"])
+* and the parameter dvdd (the logic supply of the corner).
+*
+* Ports: INP INN (0-1.2 V), VREF (1.2 V), IBIAS (10 uA into the pin), CLK and RST_N (DVDD logic), AVDD, DVDD, VSS.
+* The controller writes each conversion's result to conversions.txt in the run folder (sim/zoom_ctrl_cosim.sv).
+
+.subckt zoom_adc INP INN VREF IBIAS CLK RST_N AVDD DVDD VSS
+
+* ---- controller (DVDD) ---------------------------------------------------------------------------------------
+* logic inputs: CLK and RST_N pins, the two latch decisions after ls_down; one threshold at DVDD/2 (a band with an
+* unknown state made Icarus see x->1 as a second rising edge)
+Aadc [CLK RST_N sarq_d qq_d] [dclk drstn dsarq dqq] adc_dvdd
+.model adc_dvdd adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.1n fall_delay=0.1n)
+Actrl [dclk drstn dsarq dqq] [dm2 dm1 dm0 da5 da4 da3 da2 da1 da0 db5 db4 db3 db2 db1 db0 dcal den drst ddrdy]
++ zoom_ctrl_cosim
+* register outputs to DVDD levels with 1 ns edges: the flip-flops' own drive, before the kit's buffers
+Adac [dm2 dm1 dm0 da5 da4 da3 da2 da1 da0 db5 db4 db3 db2 db1 db0 dcal den drst ddrdy]
++ [m2_r m1_r m0_r a5_r a4_r a3_r a2_r a1_r a0_r b5_r b4_r b3_r b2_r b1_r b0_r cal_r en_r rst_r DRDY] dac_dvdd
+.model dac_dvdd dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
+
+* ---- logic outputs to the analog domain: kit buffer (DVDD) then ls_up (AVDD) ---------------------------------------
+Xbclk clk_b CLK DVDD VSS sg13g2_buf_2
+Xlclk clk_b clk_h clkb_h DVDD AVDD VSS ls_up
+Xbm2 m2_b m2_r DVDD VSS sg13g2_buf_1
+Xlm2 m2_b m2_h m2b_h DVDD AVDD VSS ls_up
+Xbm1 m1_b m1_r DVDD VSS sg13g2_buf_1
+Xlm1 m1_b m1_h m1b_h DVDD AVDD VSS ls_up
+Xbm0 m0_b m0_r DVDD VSS sg13g2_buf_1
+Xlm0 m0_b m0_h m0b_h DVDD AVDD VSS ls_up
+Xba5 a5_b a5_r DVDD VSS sg13g2_buf_1
+Xla5 a5_b a5_h a5b_h DVDD AVDD VSS ls_up
+Xba4 a4_b a4_r DVDD VSS sg13g2_buf_1
+Xla4 a4_b a4_h a4b_h DVDD AVDD VSS ls_up
+Xba3 a3_b a3_r DVDD VSS sg13g2_buf_1
+Xla3 a3_b a3_h a3b_h DVDD AVDD VSS ls_up
+Xba2 a2_b a2_r DVDD VSS sg13g2_buf_1
+Xla2 a2_b a2_h a2b_h DVDD AVDD VSS ls_up
+Xba1 a1_b a1_r DVDD VSS sg13g2_buf_1
+Xla1 a1_b a1_h a1b_h DVDD AVDD VSS ls_up
+Xba0 a0_b a0_r DVDD VSS sg13g2_buf_1
+Xla0 a0_b a0_h a0b_h DVDD AVDD VSS ls_up
+Xbb5 b5_b b5_r DVDD VSS sg13g2_buf_1
+Xlb5 b5_b b5_h b5b_h DVDD AVDD VSS ls_up
+Xbb4 b4_b b4_r DVDD VSS sg13g2_buf_1
+Xlb4 b4_b b4_h b4b_h DVDD AVDD VSS ls_up
+Xbb3 b3_b b3_r DVDD VSS sg13g2_buf_1
+Xlb3 b3_b b3_h b3b_h DVDD AVDD VSS ls_up
+Xbb2 b2_b b2_r DVDD VSS sg13g2_buf_1
+Xlb2 b2_b b2_h b2b_h DVDD AVDD VSS ls_up
+Xbb1 b1_b b1_r DVDD VSS sg13g2_buf_1
+Xlb1 b1_b b1_h b1b_h DVDD AVDD VSS ls_up
+Xbb0 b0_b b0_r DVDD VSS sg13g2_buf_1
+Xlb0 b0_b b0_h b0b_h DVDD AVDD VSS ls_up
+Xbcal cal_b cal_r DVDD VSS sg13g2_buf_1
+Xlcal cal_b cal_h calb_h DVDD AVDD VSS ls_up
+Xben en_b en_r DVDD VSS sg13g2_buf_1
+Xlen en_b en_h enb_h DVDD AVDD VSS ls_up
+Xbrst rst_b rst_r DVDD VSS sg13g2_buf_1
+Xlrst rst_b rst_h rstb_h DVDD AVDD VSS ls_up
+
+* ---- decisions back to the logic ------------------------------------------------------------------------------
+Xdsar sarq sarq_d DVDD VSS ls_down
+Xdq q qq_d DVDD VSS ls_down
+
+* ---- analog blocks (AVDD) ------------------------------------------------------------------------------------
+Xpg clk_h m0_h m1_h m2_h ph1 ph2 p1t p1b p2t p2b sclk qclk AVDD VSS phase_gen
+Xdac INP INN VREF topp topn p1b p2b a5_h a4_h a3_h a2_h a1_h a0_h b5_h b4_h b3_h b2_h b1_h b0_h q cal_h AVDD VSS
++ cdac
+* q = 1 when the input is above the trial level: the top plates then sit with topp below topn
+Xsar topn topp sclk sarq AVDD VSS sar_latch
+Xbias IBIAS ib1 ib2 en_h AVDD VSS bias
+Xint1 topp topn y1p y1n VREF ib1 en_h ph1 ph2 p1t p2t rst_h AVDD VSS int1
+Xint2 y1p y1n y2p y2n VREF ib2 en_h ph1 ph2 rst_h AVDD VSS int2
+Xq y1p y1n y2p y2n qclk q AVDD VSS quantizer
+
+* ---- estimated wire loads (kit cparasitic, follows the cap corner) -------------------------------------------------
+* top plates: array to int1 and sar_latch, about 400 um of Metal3 each
+Xw_topp topp VSS cparasitic c=40f
+Xw_topn topn VSS cparasitic c=40f
+* integrator outputs: int1 to int2 and the quantizer, int2 to the quantizer
+Xw_y1p y1p VSS cparasitic c=25f
+Xw_y1n y1n VSS cparasitic c=25f
+Xw_y2p y2p VSS cparasitic c=15f
+Xw_y2n y2n VSS cparasitic c=15f
+* decision to the DAC's code mux and to ls_down
+Xw_q q VSS cparasitic c=30f
+Xw_sarq sarq VSS cparasitic c=15f
+* phases run across the array and the integrators
+Xw_ph1 ph1 VSS cparasitic c=40f
+Xw_ph2 ph2 VSS cparasitic c=40f
+Xw_p1t p1t VSS cparasitic c=40f
+Xw_p2t p2t VSS cparasitic c=40f
+Xw_p1b p1b VSS cparasitic c=60f
+Xw_p2b p2b VSS cparasitic c=60f
+Xw_sclk sclk VSS cparasitic c=15f
+Xw_qclk qclk VSS cparasitic c=15f
+* code lines from the level shifters to the array, and the shared control lines
+Xw_a5 a5_h VSS cparasitic c=20f
+Xw_a4 a4_h VSS cparasitic c=20f
+Xw_a3 a3_h VSS cparasitic c=20f
+Xw_a2 a2_h VSS cparasitic c=20f
+Xw_a1 a1_h VSS cparasitic c=20f
+Xw_a0 a0_h VSS cparasitic c=20f
+Xw_b5 b5_h VSS cparasitic c=20f
+Xw_b4 b4_h VSS cparasitic c=20f
+Xw_b3 b3_h VSS cparasitic c=20f
+Xw_b2 b2_h VSS cparasitic c=20f
+Xw_b1 b1_h VSS cparasitic c=20f
+Xw_b0 b0_h VSS cparasitic c=20f
+Xw_cal cal_h VSS cparasitic c=20f
+Xw_en en_h VSS cparasitic c=30f
+Xw_rst rst_h VSS cparasitic c=30f
+Xw_clk clk_h VSS cparasitic c=15f
+Xw_ib1 ib1 VSS cparasitic c=20f
+Xw_ib2 ib2 VSS cparasitic c=20f
+.ends zoom_adc

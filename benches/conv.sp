@@ -10,8 +10,23 @@ Vinp inp_s 0 {vcmi+vin/2}
 Vinn inn_s 0 {vcmi-vin/2}
 .control
 set num_threads=1
-save i(vavdd) v(avdd_s) v(inp_s) v(inn_s)
-tran 5n 647u uic
+save i(vavdd) v(avdd_s) v(inp_s) v(inn_s) v(xadc.y1p) v(xadc.y1n) v(xadc.y2p) v(xadc.y2n)
+* power-up at reltol 1e-4 (set in the shared include), the rest at 1e-3: see the design note "Whole-converter
+* transient: hours, not minutes, per conversion"
+stop when time > 1.5u
+tran 50n 647u uic
+delete all
+option reltol=1e-3
+resume
+* design review R4: output common mode of both integrators at the end of the first fine cycle of the calibration
+meas tran y1p_cal find v(xadc.y1p) at=14.99u
+meas tran y1n_cal find v(xadc.y1n) at=14.99u
+meas tran y2p_cal find v(xadc.y2p) at=14.99u
+meas tran y2n_cal find v(xadc.y2n) at=14.99u
+let y1_cm_cal = (y1p_cal + y1n_cal) / 2
+let y2_cm_cal = (y2p_cal + y2n_cal) / 2
+echo "y1_cm_cal_v = $&y1_cm_cal"
+echo "y2_cm_cal_v = $&y2_cm_cal"
 meas tran vin_conv2 find v(inp_s,inn_s) at=400u
 meas tran vin_conv3 find v(inp_s,inn_s) at=560u
 echo "vin_conv2 = $&vin_conv2"

@@ -7,9 +7,11 @@ rouse-zoom ota2: open-loop A0, loop phase margin and operating point of the seco
 * the capacitor-only nodes (network side of the inputs, cmfb1, cmfb2) are held at their transient values through
 * 1e12 ohm to ideal sources (1e18 during the transient), the phases frozen, and .ac run:
 *   reset (rst = 1, ph1 = 1): Ci2 shorted, beta ~ 1; hold (ph1 = 1): Ci2 only; integrate (ph2 = 1): Ci2 with Cs2.
+* The int2 cell itself (its own y1 sources, bias current and quantizer load) runs in the same transients:
+* out_cm_v = its y2 common mode at the end of an integrate phase (8.98 us of the integrate run), x1_v = mean of
+* its OTA's first-stage outputs o1p, o1n there; out_cm_copy_v = the same on the network copy.
 * Prints dc_gain_db (integrate), pm_int_deg, pm_hold_deg, pm_rst_deg, pm_deg (least), ugf_mhz (integrate),
-* out_cm_v (y2 common mode at the end of an integrate phase, 8.98 us of the integrate run), x1_v (mean of the
-* first-stage outputs o1p, o1n there). A failed measurement prints pm_deg = -999.
+* out_cm_v, x1_v, out_cm_copy_v. A failed measurement prints pm_deg = -999.
 .options method=gear reltol=1e-4
 Vavdd avdd 0 {vdd}
 Vvcm vcm_s 0 1.2
@@ -51,6 +53,20 @@ Xq qy1p qy1n outp outn ph1 q avdd 0 quantizer
 Xwq q 0 cparasitic c=30f
 Xwp outp 0 cparasitic c=15f
 Xwn outn 0 cparasitic c=15f
+* the int2 cell, loaded as in the converter (quantizer, wire), with the same clocks and rst; its en (en2) is as
+* en during the transients and low during .ac (int2 off: outputs and CMFB held at vcm by the cell). RF1/RF2: DC
+* paths for its OTA inputs (floating capacitor nodes when en is low), 1e12 ohm: tau ~ 0.4 s, negligible.
+Ven2 en2 0 pulse(0 {vdd} 1u 3n 3n 100u 200u)
+RF1 xi2.gp vcm 1e12
+RF2 xi2.gn vcm 1e12
+Iib2 ib2 0 10u
+Ry1p2 y1s y1p2 1k
+Ry1n2 y1s y1n2 1k
+XI2 y1p2 y1n2 o2p o2n vcm ib2 en2 ph1 ph2 rst avdd 0 int2
+XQ2 y1p2 y1n2 o2p o2n ph1 q2 avdd 0 quantizer
+Xwq2 q2 0 cparasitic c=30f
+Xw2p o2p 0 cparasitic c=15f
+Xw2n o2n 0 cparasitic c=15f
 * holders of the floating nodes for the AC operating point
 Rh1 ap h1 1e18
 Vh1 h1 0 1.2
@@ -76,16 +92,19 @@ foreach cfg 0 1 2
   alter @Vph1[pulse] = [ 0 $vddv 8n 3n 3n 481n 1u ]
   alter @Vph2[pulse] = [ 0 $vddv 508n 3n 3n 481n 1u ]
   alter @Ven[pulse] = [ 0 $vddv 1u 3n 3n 100u 200u ]
+  alter @Ven2[pulse] = [ 0 $vddv 1u 3n 3n 100u 200u ]
   if $cfg = 0
     alter @Vrst[pulse] = [ $vddv $vddv 0 3n 3n 100u 200u ]
   else
     alter @Vrst[pulse] = [ $vddv 0 4u 3n 3n 100u 200u ]
   end
   tran 2n 9u
-  let ocmv=(v(outp)+v(outn))/2
-  let o1v=(v(xo.o1p)+v(xo.o1n))/2
+  let ocmv=(v(o2p)+v(o2n))/2
+  let o1v=(v(xi2.xota.o1p)+v(xi2.xota.o1n))/2
+  let ocmc=(v(outp)+v(outn))/2
   meas tran cmx find ocmv at=8.98u
   meas tran o1x find o1v at=8.98u
+  meas tran cmc find ocmc at=8.98u
   if $cfg = 2
     let tsm = 8.98e-6
   else
@@ -97,6 +116,7 @@ foreach cfg 0 1 2
   meas tran vd find v(xo.cmfb2) at=tsm
   set cmo = "$&cmx"
   set o1o = "$&o1x"
+  set cmco = "$&cmc"
   alter Vh1 dc = va
   alter Vh2 dc = vb
   alter Vh3 dc = vc
@@ -106,6 +126,7 @@ foreach cfg 0 1 2
   alter Rh3 resistance = 1e12
   alter Rh4 resistance = 1e12
   alter @Ven[pulse] = [ $vddv $vddv 0 3n 3n 100u 200u ]
+  alter @Ven2[pulse] = [ 0 0 0 3n 3n 100u 200u ]
   if $cfg = 0
     alter @Vph1[pulse] = [ $vddv $vddv 0 3n 3n 100u 200u ]
     alter @Vph2[pulse] = [ 0 0 0 3n 3n 100u 200u ]
@@ -161,5 +182,6 @@ echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "out_cm_v = $cmo"
 echo "x1_v = $o1o"
+echo "out_cm_copy_v = $cmco"
 .endc
 .end

@@ -1,12 +1,13 @@
 rouse-zoom sar_offset: coarse latch offset with kit mismatch, inputs on the floating DAC top plates (design review R6)
 * cdac (cell) samples INP - INN = d (common mode 0.6 V, 1 kohm sources) with its top plates at VREF through int1's
-* top-plate switches (int1 cell, en low: OTA off, p2t low); p1t falls at 400 ns, p1b at 407 ns, p2b rises at 420 ns
-* with both codes 16 (differential DAC 0 V), so the top plates float at about -d (less the parasitic attenuation).
-* sar_latch (cell) on the plates as in zoom_adc.spice (latch inp = topn, inn = topp) fires sclk at 600 ns; its
-* kickback acts on the floating plates. Control edges 3 ns, 1 kohm. q is read at 950 ns.
-* One run of 1 us per d; d is found by bisection over -30..+30 mV (12 steps, mismatch fixed within the run).
-* vos_mv = latch input (v(topn) - v(topp), 5 ns before sclk rises) at the threshold: the mean of the last two
-* bracketing runs. 999 if q does not change sign over the bracket.
+* top-plate switches (int1 cell, en low: OTA off, p2t low); the operating point at t = 0 is the sampled state.
+* p1t falls at 20 ns, p1b at 27 ns, p2b rises at 40 ns with both codes 16 (differential DAC 0 V), so the top
+* plates float at about -d (less the parasitic attenuation). sar_latch (cell) on the plates as in zoom_adc.spice
+* (latch inp = topn, inn = topp) fires sclk at 220 ns (180 ns after p2b); its kickback acts on the floating
+* plates. Control edges 3 ns, 1 kohm. q is read at 300 ns.
+* One run of 310 ns per d; d is found by bisection: -30 and +30 mV, then 8 halvings (bracket 0.23 mV; the same
+* sample's mismatch in every run). vos_mv = latch input (v(topn) - v(topp), 5 ns before sclk rises) at the
+* threshold: the mean of the last two bracketing runs. 999 if q does not change sign over -30..+30 mV.
 .options method=gear reltol=1e-4
 Vavdd avdd 0 {vdd}
 VL lo 0 0
@@ -18,13 +19,13 @@ Vinp inps 0 0.6
 Vinn inns 0 0.6
 Rinp inps inp 1k
 Rinn inns inn 1k
-Vp1t p1ts 0 PWL(0 {vdd} 400n {vdd} 403n 0)
+Vp1t p1ts 0 PWL(0 {vdd} 20n {vdd} 23n 0)
 Rp1t p1ts p1t 1k
-Vp1b p1bs 0 PWL(0 {vdd} 407n {vdd} 410n 0)
+Vp1b p1bs 0 PWL(0 {vdd} 27n {vdd} 30n 0)
 Rp1b p1bs p1b 1k
-Vp2b p2bs 0 PWL(0 0 420n 0 423n {vdd})
+Vp2b p2bs 0 PWL(0 0 40n 0 43n {vdd})
 Rp2b p2bs p2b 1k
-Vsclk sclks 0 PWL(0 0 600n 0 603n {vdd} 900n {vdd} 903n 0)
+Vsclk sclks 0 PWL(0 0 220n 0 223n {vdd})
 Rsclk sclks sclk 1k
 IBS avdd ibias 10u
 Xbias ibias ib1 ib2 lo avdd 0 bias
@@ -40,34 +41,35 @@ Xw_p2b p2b 0 cparasitic c=60f
 Xw_sclk sclk 0 cparasitic c=15f
 .control
 set num_threads=1
-op
-let vh0=v(avdd)/2
-set vh = "$&vh0"
+* set variables are global; vectors made by let live in the plot current at the time (each tran makes a new one)
 set dl = "-0.03"
 set dh = "0.03"
 set vtl = "0"
 set vth = "0"
 set bad = "0"
-foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+foreach n 0 1 2 3 4 5 6 7 8 9
   if $n = 0
-    let d=$dl
+    set dv = "$dl"
   else
     if $n = 1
-      let d=$dh
+      set dv = "$dh"
     else
-      let d=($dl+$dh)/2
+      let dm=($dl+$dh)/2
+      set dv = "$&dm"
     end
   end
-  let vp=0.6+d/2
-  let vn=0.6-d/2
+  let vp=0.6+($dv)/2
+  let vn=0.6-($dv)/2
   alter Vinp dc=$&vp
   alter Vinn dc=$&vn
-  tran 1n 1u
-  meas tran qv find v(q) at=950n
+  tran 1n 310n
+  meas tran vav find v(avdd) at=300n
+  meas tran qv find v(q) at=300n
   let vtd=v(topn)-v(topp)
-  meas tran vt find vtd at=595n
-  let qb=qv gt $vh
-  echo "d_mv $&d q $&qb vtop $&vt"
+  meas tran vt find vtd at=215n
+  let qb=qv gt vav/2
+  let dmv=($dv)*1000
+  echo "d_mv $&dmv q $&qb vtop $&vt"
   if $n = 0
     if qb = 1
       set bad = "1"
@@ -82,10 +84,10 @@ foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   end
   if $n > 1
     if qb = 1
-      set dh = "$&d"
+      set dh = "$dv"
       set vth = "$&vt"
     else
-      set dl = "$&d"
+      set dl = "$dv"
       set vtl = "$&vt"
     end
   end

@@ -104,6 +104,15 @@ SLn outn sn ph1 0 swm
 .model swm sw vt=1.65 vh=0.1 ron=500 roff=1e12
 XWp outp 0 cparasitic c=70f
 XWn outn 0 cparasitic c=70f
+* 1e12 ohm DC paths for the CMFB refresh-cap plates, which float at t=0 (both phases low); negligible over 10.5 us
+RI1 xi.xota.sap vcm 1e12
+RI2 xi.xota.sbp vcm 1e12
+RI3 xi.xota.san vcm 1e12
+RI4 xi.xota.sbn vcm 1e12
+RI5 xi.xota.tap vcm 1e12
+RI6 xi.xota.tbp vcm 1e12
+RI7 xi.xota.tan vcm 1e12
+RI8 xi.xota.tbn vcm 1e12
 .control
 set num_threads=1
 tran 1n 10.5u

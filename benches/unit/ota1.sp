@@ -106,6 +106,10 @@ RFT3 xt.xota.sap vcm 1e12
 RFT4 xt.xota.san vcm 1e12
 RFT5 xt.xota.sbp vcm 1e12
 RFT6 xt.xota.sbn vcm 1e12
+RFT7 xt.xota.tap vcm 1e12
+RFT8 xt.xota.tan vcm 1e12
+RFT9 xt.xota.tbp vcm 1e12
+RFT10 xt.xota.tbn vcm 1e12
 XLTp toutp 0 cparasitic c=70f
 XLTn toutn 0 cparasitic c=70f
 * ---------- 2a) open loop ----------
@@ -168,6 +172,8 @@ RRan routn ravg 10meg
 LRc xr.cmfb ravg 1e9
 .nodeset v(aoutp)=1.2 v(aoutn)=1.2 v(ainp)=1.2 v(ainn)=1.2 v(ioutp)=1.2 v(ioutn)=1.2 v(iinp)=1.2 v(iinn)=1.2
 .nodeset v(houtp)=1.2 v(houtn)=1.2 v(hinp)=1.2 v(hinn)=1.2 v(routp)=1.2 v(routn)=1.2 v(rinp)=1.2 v(rinn)=1.2
+* starting point of the t=0 operating point of the transient instance (it failed at ff, 3.6 V, 105 C without it)
+.nodeset v(toutp)=1.2 v(toutn)=1.2 v(topp)=1.2 v(topn)=1.2 v(xt.xota.x1p)=0.8 v(xt.xota.x1n)=0.8 v(xt.xota.cmfb)=1.2
 .nodeset v(xa.x1p)=0.8 v(xa.x1n)=0.8 v(xi.x1p)=0.8 v(xi.x1n)=0.8 v(xh.x1p)=0.8 v(xh.x1n)=0.8 v(xr.x1p)=0.8 v(xr.x1n)=0.8
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 * loaded by 30 fF (quantizer y2 pair) + 20 fF wire each. The loop is broken at the OTA inputs by 0 V sources
 * (vinj, DC 0 during the transient), so T = -(v(ap)-v(an))/(v(gp)-v(gn)).
 * Run: a transient with the clocks running (rst high in run 1, low in run 2), then the floating nodes
-* (network side of the inputs, cmfb1, cmfb2) are held at their transient values through 1e12 ohm
+* (network side of the inputs) are held at their transient values through 1e12 ohm
 * (1e18 during the transient), the phases frozen in one configuration, and .ac run:
 *   reset     (rst=1, ph1=1): Ci2 shorted, beta ~ 1
 *   hold      (ph1=1): Ci2 only
@@ -55,15 +55,31 @@ Cqp outp 0 30f
 Cqn outn 0 30f
 Xwp outp 0 cparasitic c=20f
 Xwn outn 0 cparasitic c=20f
+* 1e12 ohm DC paths for the CMFB refresh-cap plates, which float at t=0 (both phases low); negligible over each 9 us
+* run; raised to 1e18 for the .ac operating point (every plate then has a closed switch, and cmfb must not be
+* pulled towards vcm)
+RI1 xo.sap vcm 1e12
+RI2 xo.sbp vcm 1e12
+RI3 xo.san vcm 1e12
+RI4 xo.sbn vcm 1e12
+RI5 xo.tap vcm 1e12
+RI6 xo.tbp vcm 1e12
+RI7 xo.tan vcm 1e12
+RI8 xo.tbn vcm 1e12
 * holders of the floating nodes for the AC operating point
 Rh1 ap h1 1e18
 Vh1 h1 0 1.2
 Rh2 an h2 1e18
 Vh2 h2 0 1.2
-Rh3 xo.cmfb1 h3 1e18
-Vh3 h3 0 2.5
-Rh4 xo.cmfb2 h4 1e18
-Vh4 h4 0 0.8
+* CMFB node: DC path to the output average (L = 1e9 H, open at AC and negligible in the transient, and two
+* 10 Mohm, as in ota1.sp), i.e. cmfb = output CM, the steady state of the switched-capacitor CMFB (sense caps
+* at ~0 V). With 1e12 ohm instead, leakage of the switches on cmfb held it 33 mV off the output CM (typical) and
+* at ff/105 C the reset configuration settled at outputs ~3.6 V; the 10 Mohm load lowers dc_gain_db by 1.7 dB (typ).
+Lc xo.cmfb cavg 1e9
+Rcp outp cavg 10meg
+Rcn outn cavg 10meg
+* starting point for the operating-point searches (the t=0 one failed at ff, 3.6 V, 105 C without it)
+.nodeset v(outp)=1.2 v(outn)=1.2 v(ap)=1.2 v(an)=1.2 v(xo.cmfb)=1.2 v(xo.o1p)=2.5 v(xo.o1n)=2.5
 
 .control
 set num_threads=1
@@ -71,8 +87,14 @@ set num_threads=1
 foreach cfg 0 1 2
   alter Rh1 resistance = 1e18
   alter Rh2 resistance = 1e18
-  alter Rh3 resistance = 1e18
-  alter Rh4 resistance = 1e18
+  alter RI1 resistance = 1e12
+  alter RI2 resistance = 1e12
+  alter RI3 resistance = 1e12
+  alter RI4 resistance = 1e12
+  alter RI5 resistance = 1e12
+  alter RI6 resistance = 1e12
+  alter RI7 resistance = 1e12
+  alter RI8 resistance = 1e12
   alter @Vph1[pulse] = [ 0 3.3 8n 3n 3n 481n 1u ]
   alter @Vph2[pulse] = [ 0 3.3 508n 3n 3n 481n 1u ]
   alter @Ven[pulse] = [ 0 3.3 1u 3n 3n 100u 200u ]
@@ -92,18 +114,20 @@ foreach cfg 0 1 2
   end
   meas tran va find v(ap) at=tsm
   meas tran vb find v(an) at=tsm
-  meas tran vc find v(xo.cmfb1) at=tsm
-  meas tran vd find v(xo.cmfb2) at=tsm
   set cmo = "$&cm1"
   set iav = "$&ia"
   alter Vh1 dc = va
   alter Vh2 dc = vb
-  alter Vh3 dc = vc
-  alter Vh4 dc = vd
   alter Rh1 resistance = 1e12
   alter Rh2 resistance = 1e12
-  alter Rh3 resistance = 1e12
-  alter Rh4 resistance = 1e12
+  alter RI1 resistance = 1e18
+  alter RI2 resistance = 1e18
+  alter RI3 resistance = 1e18
+  alter RI4 resistance = 1e18
+  alter RI5 resistance = 1e18
+  alter RI6 resistance = 1e18
+  alter RI7 resistance = 1e18
+  alter RI8 resistance = 1e18
   alter @Ven[pulse] = [ 3.3 3.3 0 3n 3n 100u 200u ]
   if $cfg = 0
     alter @Vph1[pulse] = [ 3.3 3.3 0 3n 3n 100u 200u ]

@@ -1,9 +1,10 @@
-# ota2: CM settling after en rising (open: 2.85 us against 2 us)
-- Failed: first version precharged o1p/o1n/cmfb1 to avdd; at en rising the output sinks pulled the outputs down
-  650 mV before the first stage came up. Precharging o1 to the ib diode node then made the first-stage loads
-  diode-connected in parallel with the ib diode (vbn fell 90 mV, so cmfb2 was precharged wrong).
-- Fix so far: loads and second stage share one en-switched source (psrc), o1p/o1n/cmfb1 precharged to ib:
-  deviation 167 mV, settle_us 2.85 (int2.sp, typ).
-- Left: the output-sink gate charge changes when their channel forms at en, shifting cmfb2; C2/(C1+Cgate)
-  then removes the error only ~40 % per cycle. Tried (reverted): sinks at L = 1 um and C2 = 197 fF, which
-  moved the bias ratios (33 uA, CM 1.15 V). Next: a second C2 pair refreshed in ph2 and applied in ph1.
+# ota2: CM settling after en rising (resolved)
+- Failed: settle_us 2.85 at tt with an ideal always-on ib; with the bias cell (ib2 off while en is low, as in the
+  converter) the CM started 400 mV high and took ~7 us. The old metric also counted the 150-190 mV ph1-edge CM kick.
+- Cause: CMFB2's working charge (vcm - vbn) needs the bias current, off while en is low; then the sinks' channel
+  forming at en and a 0.4-per-cycle refresh.
+- Fix: one switched-capacitor CMFB as in ota1 (50 fF sense caps, NMOS pair against vcm, PMOS diode setting the
+  first-stage loads, sinks from vbn, CMFB1 removed): precharge needs vcm only; two 100 fF refresh pairs (ph1, ph2).
+  int2.sp: ib from the bias cell, CM sampled at the phase ends.
+- Result (int2.sp): settle_us 0.49 tt, 0.49 ss, 0.99 ff; ota2.sp tt: A0 106.5 dB, PM 95 deg (65.9 at ff),
+  CM 1.198 V, 50.8 uA.

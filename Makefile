@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 CTRL_SRC := rtl/zoom_ctrl.sv sim/zoom_ctrl_cosim.sv
 
-.PHONY: all ctrl one test ctrl-smoke signoff clean
+.PHONY: all ctrl one plots test ctrl-smoke signoff clean
 
 all: one
 
@@ -23,6 +23,11 @@ $(BUILD)/ctrl: $(CTRL_SRC)
 one: ctrl
 	signoff sim signoff/zoom.toml one --corner typ | tee $(BUILD)/one.log
 	@grep -E '^one typ:' $(BUILD)/one.log >/dev/null || { echo "make: the conversion printed no figures"; exit 1; }
+
+# the datasheet's waveform plots: the first 30 us at typical on transistors (about an hour), then doc/plots.py
+plots: ctrl
+	signoff sim signoff/zoom.toml conv_start --corner typ | tee $(BUILD)/conv_start.log
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/zoom.sim.conv_start/spec/conv_start/typ
 
 # the controller around an ideal converter (a smoke bench, not the specification's logic bench)
 ctrl-smoke: $(BUILD)/tb_ctrl

@@ -11,13 +11,7 @@ Vinn inn_s 0 {vcmi-vin/2}
 .control
 set num_threads=1
 save i(vavdd) v(avdd_s) v(inp_s) v(inn_s) v(xadc.y1p) v(xadc.y1n) v(xadc.y2p) v(xadc.y2n)
-* power-up at reltol 1e-4 (set in the shared include), the rest at 1e-3: see the design note "Whole-converter
-* transient: hours, not minutes, per conversion"
-stop when time > 1.5u
 tran 50n 647u uic
-delete all
-option reltol=1e-3
-resume
 * design review R4: output common mode of both integrators at the end of the first fine cycle of the calibration
 meas tran y1p_cal find v(xadc.y1p) at=14.99u
 meas tran y1n_cal find v(xadc.y1n) at=14.99u

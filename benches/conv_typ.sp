@@ -11,13 +11,7 @@ Vinn inn_s 0 pwl(0 {vcmi} 326.2u {vcmi} 326.21u {vcmi-vin2/2} 486.2u {vcmi-vin2/
 .control
 set num_threads=1
 save i(vavdd) v(avdd_s) v(inp_s) v(inn_s) v(xadc.topp) v(xadc.topn) v(xadc.y1p) v(xadc.y1n) v(xadc.y2p) v(xadc.y2n) v(xadc.q)
-* power-up at reltol 1e-4 (set in the shared include), the rest at 1e-3: see the design note "Whole-converter
-* transient: hours, not minutes, per conversion"
-stop when time > 1.5u
 tran 50n 647u uic
-delete all
-option reltol=1e-3
-resume
 * waveforms for the datasheet's plots (doc/plots.py reads this file from the run folder; it is not committed)
 write conv_typ.raw v(xadc.topp) v(xadc.topn) v(xadc.y1p) v(xadc.y1n) v(xadc.y2p) v(xadc.y2n) v(xadc.q)
 * design review R4: output common mode of both integrators at the end of the first fine cycle of the calibration

@@ -4,10 +4,12 @@ rouse-zoom offset: input-referred offset of the input stage before calibration (
 * shorted: INP = INN = 0.6 V through 1 kohm, cal low; both codes 16 (ca5 = cb5 high, the rest low: differential
 * DAC 0 V), q low. sar_latch on the top plates (sclk stays low) and the estimated wire loads of zoom_adc.spice; y1
 * loaded by 25 fF wire (int2 and quantizer left out: their load does not enter the integrated charge).
-* Supplies ramp up in 50 ns; en rises at 0.2 us, rst falls at 2.13 us (after the clock's rising edge at 2.1 us).
-* y1 = v(outp) - v(outn) of int1 is sampled at the end of ph1 (k + 0.58 us) in cycles 3 and 7 (the output CM is
-* then within a few mV of its final value, bench ota1_cm): vos_uv = (y1(7) - y1(3)) / 4 / (Cs/Ci1 = 1), in uV,
-* signed (positive: as a positive input). Transient to 7.6 us, time step at most 5 ns (edges set it smaller).
+* Supplies ramp up in 50 ns; en rises at 0.2 us, rst falls at 1.13 us (after the clock's rising edge at 1.1 us).
+* y1 = v(outp) - v(outn) of int1 is sampled at the end of ph1 (k + 0.58 us) in cycles 1 and 3 (the first sample
+* holds the reset release): vos_uv = (y1(3) - y1(1)) / 2 / (Cs/Ci1 = 1), in uV, signed (positive: as a positive
+* input). y1_cm_drift_mv = change of the y1 common mode between the two samples (CM loop settled if small).
+* Transient to 3.6 us, time step at most 5 ns (edges set it smaller). (Over cycles 3..7 with rst falling at
+* 2.13 us, seeds 1 and 2 at typ gave the same vos_uv within 0.5 uV.)
 .options method=gear reltol=1e-4
 Vavdd avdd 0 PWL(0 0 50n {vdd})
 Vdvdd dvdd 0 PWL(0 0 50n {dvdd})
@@ -21,7 +23,7 @@ Rm1 m1s m1d 1k
 Vm2 m2d 0 0
 Vens ens 0 PWL(0 0 0.2u 0 0.202u {dvdd})
 Ren ens end 1k
-Vrsts rsts 0 PWL(0 0 50n {dvdd} 2.13u {dvdd} 2.132u 0)
+Vrsts rsts 0 PWL(0 0 50n {dvdd} 1.13u {dvdd} 1.132u 0)
 Rrst rsts rstd 1k
 Xlclk clkd clk_h clkb_h dvdd avdd 0 ls_up
 Xlm0 m0d m0_h m0b_h dvdd avdd 0 ls_up
@@ -62,14 +64,14 @@ Xw_rst rst_h 0 cparasitic c=30f
 Xw_clk clk_h 0 cparasitic c=15f
 .control
 set num_threads=1
-tran 5n 7.6u 0 5n
+tran 5n 3.6u 0 5n
 let y1=v(y1p)-v(y1n)
 let y1c=(v(y1p)+v(y1n))/2
-meas tran y1a find y1 at=3.58u
-meas tran y1b find y1 at=7.58u
-meas tran y1cma find y1c at=3.58u
-meas tran y1cmb find y1c at=7.58u
-let vos_uv=(y1b-y1a)/4*1e6
+meas tran y1a find y1 at=1.58u
+meas tran y1b find y1 at=3.58u
+meas tran y1cma find y1c at=1.58u
+meas tran y1cmb find y1c at=3.58u
+let vos_uv=(y1b-y1a)/2*1e6
 let y1_cm_v=y1cmb
 let y1_cm_drift_mv=(y1cmb-y1cma)*1000
 echo "y1_cm_v = $&y1_cm_v"

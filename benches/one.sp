@@ -8,13 +8,7 @@ Vinn inn_s 0 {vcmi-vin/2}
 .control
 set num_threads=1
 save v(inp_s) v(inn_s)
-* power-up at reltol 1e-4 (set in the shared include), the rest at 1e-3: see the design note "Whole-converter
-* transient: hours, not minutes, per conversion"
-stop when time > 1.5u
 tran 50n 487u uic
-delete all
-option reltol=1e-3
-resume
 meas tran vin_conv2 find v(inp_s,inn_s) at=400u
 echo "vin_conv2 = $&vin_conv2"
 .endc

@@ -1,8 +1,9 @@
 rouse-zoom ota1: open-loop A0, loop phase margin and operating point of the first integrator's OTA, loaded as in the converter
 * 1) Clocked transient: int1 (cell) with a 32 x 80 fF cap_cmim DAC model per side (bottom plates at vcm through
 *    200 ohm = zero input), bias cell, y1 loaded by the int2 and quantizer cells (clocked, as in the converter) and
-*    25 fF wire per side. en rises at 0.1 us, rst high until 3 us, then fine cycles (p1t = ph1, p2t = ph2). Operating point at
-*    5.95 us (end of an integrate phase): out_cm_v (y1 common mode), x1_v (mean of ota1's stage-1 outputs x1p, x1n).
+*    25 fF wire per side. en rises at 0.1 us, rst high until 2 us, then fine cycles (p1t = ph1, p2t = ph2).
+*    Operating point at 3.95 us (end of an integrate phase; transient 4 us, time step at most 4 ns): out_cm_v
+*    (y1 common mode), x1_v (mean of ota1's stage-1 outputs x1p, x1n).
 * 2) AC on separate ota1 copies at the AC operating point. Ideal elements inside the loop (needed to break it):
 *    L = 1e9 H DC paths from each output to its feedback node and from the CMFB node to the output average (two
 *    10 Mohm), i.e. cmfb = output CM, the steady state of the switched-capacitor CMFB; the 0 V AC injection sources.
@@ -14,9 +15,14 @@ rouse-zoom ota1: open-loop A0, loop phase margin and operating point of the firs
 *      en low and rst high so its OTA side is at vcm: the y1 load is its sampling switch and Cs2 alone) and the
 *      quantizer cell (clk = ph1: evaluating with a decided latch in hold and reset, reset in integrate), plus 25 fF
 *      wire per side. pm_int_deg, pm_hold_deg, pm_rst_deg; pm_deg is the least of the three.
-.options method=gear reltol=1e-4
-* Order: op and ac first (transient circuit with en low), then the 1 F and 1e9 H elements of the AC copies are
-* altered to 1 pF and 1 uH (AC copies in plain unity feedback) and the transient is run.
+.options method=gear reltol=1e-4 rshunt=1e12
+*    The DC feedback of each copy (through its 1e9 H) is taken through a clamp to 0.6..1.6 V (B source, ideal,
+*    outside the OTA): at the operating point (about 1.2 V) it passes the output unchanged; it removes the second
+*    DC solution of the unity-feedback copies (outputs and inputs at AVDD, PMOS input pair off).
+* Order: op and ac first (transient circuit with en low), then the AC copies are switched off (their supply,
+* bias currents and logic-high source to 0 V) and the transient is run.
+* rshunt = 1e12 ohm from every node to ground: DC paths for nodes of the switched-off int2 loads (series
+* switches open); at 1 Hz and above, and over the 4 us transient, negligible.
 VDDT avddt 0 {vdd}
 VDD avdd 0 {vdd}
 VCMs vcms 0 1.2
@@ -29,8 +35,8 @@ Vent ent 0 PWL(0 0 0.1u 0 0.103u {vdd})
 XB ibias ib1 ib2 ent avddt 0 bias
 Vph1 ph1 0 PULSE(0 {vdd} 8n 3n 3n 484n 1u)
 Vph2 ph2 0 PULSE(0 {vdd} 508n 3n 3n 484n 1u)
-Vp2t p2t 0 PULSE(0 {vdd} 3.508u 3n 3n 484n 1u)
-Vrst rst 0 PWL(0 {vdd} 3.0u {vdd} 3.003u 0)
+Vp2t p2t 0 PULSE(0 {vdd} 2.508u 3n 3n 484n 1u)
+Vrst rst 0 PWL(0 {vdd} 2.0u {vdd} 2.003u 0)
 RBP vcm botp 200
 RBN vcm botn 200
 XDP0 topp botp cap_cmim w=7.25u l=7.25u
@@ -107,7 +113,7 @@ Xwy1n y1n 0 cparasitic c=25f
 Xwy2p y2p 0 cparasitic c=15f
 Xwy2n y2n 0 cparasitic c=15f
 Xwq q 0 cparasitic c=30f
-* 1e12 ohm DC paths for nodes that float at t=0 (all switches open); negligible over the 6 us run
+* 1e12 ohm DC paths for nodes that float at t=0 (all switches open); negligible over the 4 us run
 RFT1 topp vcm 1e12
 RFT2 topn vcm 1e12
 RFT3 xt.xota.sap vcm 1e12
@@ -122,8 +128,10 @@ CAp acp ainq 1
 CAn acn ainr 1
 RAsp ainq ainp 1
 RAsn ainr ainn 1
-LAp aoutp ainn 1e9
-LAn aoutn ainp 1e9
+BAp aclp 0 V = max(0.6, min(1.6, v(aoutp)))
+BAn acln 0 V = max(0.6, min(1.6, v(aoutn)))
+LAp aclp ainn 1e9
+LAn acln ainp 1e9
 XA ainp ainn aoutp aoutn vcm iba hi 0 hi avdd 0 ota1
 XLAp aoutp 0 cap_cmim w=32u l=32u
 XLAn aoutn 0 cap_cmim w=32u l=32u
@@ -142,8 +150,10 @@ XCSIp ifbp vcm cap_cmim w=41.3u l=41.3u
 XCSIn ifbn vcm cap_cmim w=41.3u l=41.3u
 XCIIp ifbp ioutp cap_cmim w=41.3u l=41.3u
 XCIIn ifbn ioutn cap_cmim w=41.3u l=41.3u
-LIp ioutp ifbp 1e9
-LIn ioutn ifbn 1e9
+BIp iclp 0 V = max(0.6, min(1.6, v(ioutp)))
+BIn icln 0 V = max(0.6, min(1.6, v(ioutn)))
+LIp iclp ifbp 1e9
+LIn icln ifbn 1e9
 RIp ioutp iavg 10meg
 RIn ioutn iavg 10meg
 LIc xi.cmfb iavg 1e9
@@ -159,8 +169,10 @@ VJHp hinn hfbp dc 0 ac 0.5
 VJHn hinp hfbn dc 0 ac -0.5
 XCIHp hfbp houtp cap_cmim w=41.3u l=41.3u
 XCIHn hfbn houtn cap_cmim w=41.3u l=41.3u
-LHp houtp hfbp 1e9
-LHn houtn hfbn 1e9
+BHp hclp 0 V = max(0.6, min(1.6, v(houtp)))
+BHn hcln 0 V = max(0.6, min(1.6, v(houtn)))
+LHp hclp hfbp 1e9
+LHn hcln hfbn 1e9
 RHp houtp havg 10meg
 RHn houtn havg 10meg
 LHc xh.cmfb havg 1e9
@@ -211,7 +223,9 @@ echo "q_rst_ac_v = $&qr"
 ac dec 40 1 1e9
 let a=(v(aoutp)-v(aoutn))
 let adb=db(a)
+let dc_gain_db=-999
 meas ac dc_gain_db find adb at=1
+let fgbw=-1
 meas ac fgbw when adb=0 fall=1
 let gbw_mhz=fgbw/1e6
 echo "gbw_mhz = $&gbw_mhz"
@@ -224,12 +238,25 @@ let trdb=db(tr)
 let tiph=180/pi*cph(ti)
 let thph=180/pi*cph(th)
 let trph=180/pi*cph(tr)
+* a failed measure keeps the value set before it: -1 marks it, and pm_deg is then -999
+let fui=-1
+let fuh=-1
+let fur=-1
 meas ac fui when tidb=0 fall=1
 meas ac fuh when thdb=0 fall=1
 meas ac fur when trdb=0 fall=1
-meas ac phi find tiph at=fui
-meas ac phh find thph at=fuh
-meas ac phr find trph at=fur
+let phi=0
+let phh=0
+let phr=0
+if fui > 0
+  meas ac phi find tiph at=fui
+end
+if fuh > 0
+  meas ac phh find thph at=fuh
+end
+if fur > 0
+  meas ac phr find trph at=fur
+end
 * phase of T at its unity-gain frequency, wrapped to (-180, 180]
 let pm_int_deg=180+phi-360*floor((phi+180)/360)
 let pm_hold_deg=180+phh-360*floor((phh+180)/360)
@@ -244,6 +271,16 @@ end
 if pm_rst_deg < pm_deg
   let pm_deg=pm_rst_deg
 end
+if fui < 0
+  let pm_deg=-999
+end
+if fuh < 0
+  let pm_deg=-999
+end
+if fur < 0
+  let pm_deg=-999
+end
+echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_int_mhz = $&ugf_int_mhz"
 echo "ugf_hold_mhz = $&ugf_hold_mhz"
 echo "ugf_rst_mhz = $&ugf_rst_mhz"
@@ -251,25 +288,26 @@ echo "pm_int_deg = $&pm_int_deg"
 echo "pm_hold_deg = $&pm_hold_deg"
 echo "pm_rst_deg = $&pm_rst_deg"
 echo "pm_deg = $&pm_deg"
-* ---- transient operating point ----
-alter LAp = 1u
-alter LAn = 1u
-alter LAc = 1u
-alter LIp = 1u
-alter LIn = 1u
-alter LIc = 1u
-alter LHp = 1u
-alter LHn = 1u
-alter LHc = 1u
-alter LRc = 1u
-alter CAp = 1p
-alter CAn = 1p
-tran 1n 6u
+* ---- transient operating point (AC copies switched off) ----
+alter VDD dc=0
+alter VH dc=0
+alter IBA dc=0
+alter IBI dc=0
+alter IBI2 dc=0
+alter IBH dc=0
+alter IBH2 dc=0
+alter IBR dc=0
+alter IBR2 dc=0
+tran 4n 4u 0 4n
 let tocm=(v(y1p)+v(y1n))/2
 let tx1=(v(xt.xota.x1p)+v(xt.xota.x1n))/2
-meas tran out_cm_v find tocm at=5.95u
-meas tran x1_v find tx1 at=5.95u
-meas tran x1p_v find v(xt.xota.x1p) at=5.95u
-meas tran x1n_v find v(xt.xota.x1n) at=5.95u
+let out_cm_v=999
+let x1_v=999
+meas tran out_cm_v find tocm at=3.95u
+meas tran x1_v find tx1 at=3.95u
+meas tran x1p_v find v(xt.xota.x1p) at=3.95u
+meas tran x1n_v find v(xt.xota.x1n) at=3.95u
+echo "out_cm_v = $&out_cm_v"
+echo "x1_v = $&x1_v"
 .endc
 .end

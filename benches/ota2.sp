@@ -3,13 +3,14 @@ rouse-zoom ota2: open-loop A0, loop phase margin and operating point of the seco
 * by the quantizer cell (clk = ph1; its y1 pair at +-10 mV so that an evaluating latch is decided) and 15 fF wire.
 * The loop is broken at the OTA inputs by 0 V sources (ideal elements inside the loop, needed to break it; AC
 * injection only, DC 0 during the transient), so T = -(v(ap)-v(an))/(v(gp)-v(gn)).
-* Run per configuration: a clocked transient (rst high for reset, rst falling at 4 us for hold and integrate), then
-* the capacitor-only nodes (network side of the inputs, cmfb1, cmfb2) are held at their transient values through
-* 1e12 ohm to ideal sources (1e18 during the transient), the phases frozen, and .ac run:
+* One clocked transient (en rises at 0.5 us, rst falls at 4 us, 7 us) gives the operating point of each
+* configuration: reset at 3.49 us (end of ph1, rst high), hold at 6.49 us (end of ph1), integrate at 6.98 us (end
+* of ph2). For each, the capacitor-only nodes (network side of the OTA inputs ap, an, and the OTA's cmfb) are held
+* at those values through 1e12 ohm to ideal sources (1e18 during the transient), the phases frozen, and .ac run:
 *   reset (rst = 1, ph1 = 1): Ci2 shorted, beta ~ 1; hold (ph1 = 1): Ci2 only; integrate (ph2 = 1): Ci2 with Cs2.
-* The int2 cell itself (its own y1 sources, bias current and quantizer load) runs in the same transients:
-* out_cm_v = its y2 common mode at the end of an integrate phase (8.98 us of the integrate run), x1_v = mean of
-* its OTA's first-stage outputs o1p, o1n there; out_cm_copy_v = the same on the network copy.
+* The int2 cell itself (its own y1 sources, bias current and quantizer load) runs in the same transient:
+* out_cm_v = its y2 common mode at the end of an integrate phase (6.98 us), x1_v = mean of its OTA's first-stage
+* outputs o1p, o1n there; out_cm_copy_v = the same on the network copy.
 * Prints dc_gain_db (integrate), pm_int_deg, pm_hold_deg, pm_rst_deg, pm_deg (least), ugf_mhz (integrate),
 * out_cm_v, x1_v, out_cm_copy_v. A failed measurement prints pm_deg = -999.
 .options method=gear reltol=1e-4
@@ -17,8 +18,8 @@ Vavdd avdd 0 {vdd}
 Vvcm vcm_s 0 1.2
 Rvcm vcm_s vcm 10
 Iib ib 0 10u
-Ven en 0 pulse(0 {vdd} 1u 3n 3n 100u 200u)
-Vrst rst 0 pulse({vdd} {vdd} 0 3n 3n 100u 200u)
+Ven en 0 pulse(0 {vdd} 0.5u 3n 3n 100u 200u)
+Vrst rst 0 pulse({vdd} 0 4u 3n 3n 100u 200u)
 Vph1 ph1 0 pulse(0 {vdd} 8n 3n 3n 481n 1u)
 Vph2 ph2 0 pulse(0 {vdd} 508n 3n 3n 481n 1u)
 Vy1 y1s 0 1.2
@@ -56,7 +57,7 @@ Xwn outn 0 cparasitic c=15f
 * the int2 cell, loaded as in the converter (quantizer, wire), with the same clocks and rst; its en (en2) is as
 * en during the transients and low during .ac (int2 off: outputs and CMFB held at vcm by the cell). RF1/RF2: DC
 * paths for its OTA inputs (floating capacitor nodes when en is low), 1e12 ohm: tau ~ 0.4 s, negligible.
-Ven2 en2 0 pulse(0 {vdd} 1u 3n 3n 100u 200u)
+Ven2 en2 0 pulse(0 {vdd} 0.5u 3n 3n 100u 200u)
 RF1 xi2.gp vcm 1e12
 RF2 xi2.gn vcm 1e12
 Iib2 ib2 0 10u
@@ -72,74 +73,75 @@ Rh1 ap h1 1e18
 Vh1 h1 0 1.2
 Rh2 an h2 1e18
 Vh2 h2 0 1.2
-Rh3 xo.cmfb1 h3 1e18
-Vh3 h3 0 2.5
-Rh4 xo.cmfb2 h4 1e18
-Vh4 h4 0 0.8
+Rh3 xo.cmfb h3 1e18
+Vh3 h3 0 1.2
 
 .control
 set num_threads=1
-op
-let vdd_v=v(avdd)
+tran 2n 7u
+meas tran vdd_v find v(avdd) at=1u
 set vddv = "$&vdd_v"
-set okall = 1
-* configs: 0 reset (run with rst high), 1 hold and 2 integrate (run with rst falling at 4 us)
+let ocmv=(v(o2p)+v(o2n))/2
+let o1v=(v(xi2.xota.o1p)+v(xi2.xota.o1n))/2
+let ocmc=(v(outp)+v(outn))/2
+meas tran cmx find ocmv at=6.98u
+meas tran o1x find o1v at=6.98u
+meas tran cmc find ocmc at=6.98u
+set cmo = "$&cmx"
+set o1o = "$&o1x"
+set cmco = "$&cmc"
+* operating point of each configuration: 0 reset, 1 hold, 2 integrate
 foreach cfg 0 1 2
-  alter Rh1 resistance = 1e18
-  alter Rh2 resistance = 1e18
-  alter Rh3 resistance = 1e18
-  alter Rh4 resistance = 1e18
-  alter @Vph1[pulse] = [ 0 $vddv 8n 3n 3n 481n 1u ]
-  alter @Vph2[pulse] = [ 0 $vddv 508n 3n 3n 481n 1u ]
-  alter @Ven[pulse] = [ 0 $vddv 1u 3n 3n 100u 200u ]
-  alter @Ven2[pulse] = [ 0 $vddv 1u 3n 3n 100u 200u ]
   if $cfg = 0
-    alter @Vrst[pulse] = [ $vddv $vddv 0 3n 3n 100u 200u ]
-  else
-    alter @Vrst[pulse] = [ $vddv 0 4u 3n 3n 100u 200u ]
+    let tsm = 3.49e-6
   end
-  tran 2n 9u
-  let ocmv=(v(o2p)+v(o2n))/2
-  let o1v=(v(xi2.xota.o1p)+v(xi2.xota.o1n))/2
-  let ocmc=(v(outp)+v(outn))/2
-  meas tran cmx find ocmv at=8.98u
-  meas tran o1x find o1v at=8.98u
-  meas tran cmc find ocmc at=8.98u
+  if $cfg = 1
+    let tsm = 6.49e-6
+  end
   if $cfg = 2
-    let tsm = 8.98e-6
-  else
-    let tsm = 8.49e-6
+    let tsm = 6.98e-6
   end
   meas tran va find v(ap) at=tsm
   meas tran vb find v(an) at=tsm
-  meas tran vc find v(xo.cmfb1) at=tsm
-  meas tran vd find v(xo.cmfb2) at=tsm
-  set cmo = "$&cmx"
-  set o1o = "$&o1x"
-  set cmco = "$&cmc"
-  alter Vh1 dc = va
-  alter Vh2 dc = vb
-  alter Vh3 dc = vc
-  alter Vh4 dc = vd
+  meas tran vc find v(xo.cmfb) at=tsm
+  set va$cfg = "$&va"
+  set vb$cfg = "$&vb"
+  set vc$cfg = "$&vc"
+  echo "config $cfg : ap $&va an $&vb cmfb $&vc"
+end
+set okall = 1
+foreach cfg 0 1 2
+  if $cfg = 0
+    alter Vh1 dc = $va0
+    alter Vh2 dc = $vb0
+    alter Vh3 dc = $vc0
+  end
+  if $cfg = 1
+    alter Vh1 dc = $va1
+    alter Vh2 dc = $vb1
+    alter Vh3 dc = $vc1
+  end
+  if $cfg = 2
+    alter Vh1 dc = $va2
+    alter Vh2 dc = $vb2
+    alter Vh3 dc = $vc2
+  end
   alter Rh1 resistance = 1e12
   alter Rh2 resistance = 1e12
   alter Rh3 resistance = 1e12
-  alter Rh4 resistance = 1e12
   alter @Ven[pulse] = [ $vddv $vddv 0 3n 3n 100u 200u ]
   alter @Ven2[pulse] = [ 0 0 0 3n 3n 100u 200u ]
   if $cfg = 0
-    alter @Vph1[pulse] = [ $vddv $vddv 0 3n 3n 100u 200u ]
-    alter @Vph2[pulse] = [ 0 0 0 3n 3n 100u 200u ]
-  end
-  if $cfg = 1
+    alter @Vrst[pulse] = [ $vddv $vddv 0 3n 3n 100u 200u ]
+  else
     alter @Vrst[pulse] = [ 0 0 0 3n 3n 100u 200u ]
-    alter @Vph1[pulse] = [ $vddv $vddv 0 3n 3n 100u 200u ]
-    alter @Vph2[pulse] = [ 0 0 0 3n 3n 100u 200u ]
   end
   if $cfg = 2
-    alter @Vrst[pulse] = [ 0 0 0 3n 3n 100u 200u ]
     alter @Vph1[pulse] = [ 0 0 0 3n 3n 100u 200u ]
     alter @Vph2[pulse] = [ $vddv $vddv 0 3n 3n 100u 200u ]
+  else
+    alter @Vph1[pulse] = [ $vddv $vddv 0 3n 3n 100u 200u ]
+    alter @Vph2[pulse] = [ 0 0 0 3n 3n 100u 200u ]
   end
   ac dec 20 10 1g
   let tl = -(v(ap)-v(an))/(v(gp)-v(gn))
@@ -155,7 +157,7 @@ foreach cfg 0 1 2
   meas ac phu find tph at=fu
   meas ac a0l find a0 at=10
   let pmx = 180+phu-360*floor((phu+180)/360)
-  echo "config $cfg : pm_deg $&pmx ugf_hz $&fu a0_db $&a0l out_cm $cmo"
+  echo "config $cfg : pm_deg $&pmx ugf_hz $&fu a0_db $&a0l"
   set pm$cfg = "$&pmx"
   set fu$cfg = "$&fu"
   set a0$cfg = "$&a0l"

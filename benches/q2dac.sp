@@ -6,9 +6,10 @@ rouse-zoom q2dac: quantizer decision to the cdac code mux, and its margin to p2b
 * decision. q drives the cdac's q input, ls_down and 30 fF wire. cdac codes: ca = 16 (ca5 high), cb = 15
 * (cb4..cb1 high), so when q flips the selected code of groups 5..1 changes (cdac nodes sel5..sel1, the inputs
 * of the break-before-make gates of the bottom-plate switches, which p2b then enables).
-* For cycles 2..5: t_q2dac = qclk rising (AVDD/2) to the last of sel5..sel1 crossing AVDD/2; margin = that to
-* p2b rising (AVDD/2). Prints the largest t_q2dac_ns and the least margin_ns (999 / -999 on a failed measure or
-* a missing flip).
+* For cycles 2 and 3 (q falls in one, rises in the other): t_q2dac = qclk rising (AVDD/2) to the last of
+* sel5..sel1 crossing AVDD/2; margin = that to p2b rising (AVDD/2). Prints the largest t_q2dac_ns, the least
+* margin_ns (999 / -999 on a failed measure or a missing flip) and t_q_ns, the largest qclk rising to q crossing
+* AVDD/2 (the quantizer's share of t_q2dac). Transient to 3.7 us.
 .options method=gear reltol=1e-4
 * supplies ramp up in 50 ns from 0 (the latches of phase_gen, quantizer and cdac start from a defined state)
 Vavdd avdd 0 PWL(0 0 50n {vdd})
@@ -64,19 +65,28 @@ Xw_topn topn 0 cparasitic c=40f
 Xdac inp inn vref topp topn p1b p2b hi lo lo lo lo lo lo hi hi hi hi lo q lo avdd 0 cdac
 .control
 set num_threads=1
-tran 2n 6u
+tran 2n 3.7u
 meas tran vav find v(avdd) at=1u
 let vh=vav/2
 let tworst=0
 let mworst=1e9
+let tqworst=0
 let bad=0
 let k=2
-while k <= 5
+while k <= 3
   let t0=k*1e-6
   let tq=-1
   let tp=-1
   meas tran tq when v(qclk)=$&vh rise=1 td=$&t0
   meas tran tp when v(p2b)=$&vh rise=1 td=$&t0
+  let tqq=-1
+  meas tran tqq when v(q)=$&vh cross=1 td=$&t0
+  if tqq < 0
+    let bad=1
+  end
+  if (tqq-tq)*1e9 > tqworst
+    let tqworst=(tqq-tq)*1e9
+  end
   let tsl=-1
   foreach g 5 4 3 2 1
     let ts=-1
@@ -111,8 +121,10 @@ end
 if bad = 1
   let tworst=999
   let mworst=-999
+  let tqworst=999
 end
 echo "t_q2dac_ns = $&tworst"
 echo "margin_ns = $&mworst"
+echo "t_q_ns = $&tqworst"
 .endc
 .end

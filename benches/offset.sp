@@ -9,7 +9,7 @@ rouse-zoom offset: input-referred offset of the input stage before calibration (
 * holds the reset release): vos_uv = (y1(3) - y1(1)) / 2 / (Cs/Ci1 = 1), in uV, signed (positive: as a positive
 * input). y1_cm_drift_mv = change of the y1 common mode between the two samples (CM loop settled if small).
 * Transient to 3.6 us, time step at most 5 ns (edges set it smaller). (Over cycles 3..7 with rst falling at
-* 2.13 us, seeds 1 and 2 at typ gave the same vos_uv within 0.5 uV.)
+* 2.13 us, seeds 1 and 2 at typ gave the same vos_uv within 1 uV.)
 .options method=gear reltol=1e-4
 Vavdd avdd 0 PWL(0 0 50n {vdd})
 Vdvdd dvdd 0 PWL(0 0 50n {dvdd})

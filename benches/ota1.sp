@@ -1,8 +1,8 @@
 rouse-zoom ota1: open-loop A0, loop phase margin and operating point of the first integrator's OTA, loaded as in the converter
 * 1) Clocked transient: int1 (cell) with a 32 x 80 fF cap_cmim DAC model per side (bottom plates at vcm through
 *    200 ohm = zero input), bias cell, y1 loaded by the int2 and quantizer cells (clocked, as in the converter) and
-*    25 fF wire per side. en rises at 0.1 us, rst high until 2 us, then fine cycles (p1t = ph1, p2t = ph2).
-*    Operating point at 3.95 us (end of an integrate phase; transient 4 us, time step at most 4 ns): out_cm_v
+*    25 fF wire per side. en rises at 0.1 us, rst high until 1.5 us, then fine cycles (p1t = ph1, p2t = ph2).
+*    Operating point at 2.95 us (end of an integrate phase; transient 3 us, time step at most 2 ns): out_cm_v
 *    (y1 common mode), x1_v (mean of ota1's stage-1 outputs x1p, x1n).
 * 2) AC on separate ota1 copies at the AC operating point. Ideal elements inside the loop (needed to break it):
 *    L = 1e9 H DC paths from each output to its feedback node and from the CMFB node to the output average (two
@@ -15,14 +15,14 @@ rouse-zoom ota1: open-loop A0, loop phase margin and operating point of the firs
 *      en low and rst high so its OTA side is at vcm: the y1 load is its sampling switch and Cs2 alone) and the
 *      quantizer cell (clk = ph1: evaluating with a decided latch in hold and reset, reset in integrate), plus 25 fF
 *      wire per side. pm_int_deg, pm_hold_deg, pm_rst_deg; pm_deg is the least of the three.
-.options method=gear reltol=1e-4 rshunt=1e12
 *    The DC feedback of each copy (through its 1e9 H) is taken through a clamp to 0.6..1.6 V (B source, ideal,
 *    outside the OTA): at the operating point (about 1.2 V) it passes the output unchanged; it removes the second
 *    DC solution of the unity-feedback copies (outputs and inputs at AVDD, PMOS input pair off).
-* Order: op and ac first (transient circuit with en low), then the AC copies are switched off (their supply,
-* bias currents and logic-high source to 0 V) and the transient is run.
-* rshunt = 1e12 ohm from every node to ground: DC paths for nodes of the switched-off int2 loads (series
-* switches open); at 1 Hz and above, and over the 4 us transient, negligible.
+* Order: op and ac first (transient circuit with en low), then the transient (the AC copies, undriven, stay at
+* their operating point; their 1e9 H hold it). The AC copies have their own 1.2 V (vcma).
+* rshunt = 1e12 ohm from every node to ground: DC paths for nodes of the int2 loads (en low: series switches
+* open); at 1 Hz and above, and over the 3 us transient, negligible.
+.options method=gear reltol=1e-4 rshunt=1e12
 VDDT avddt 0 {vdd}
 VDD avdd 0 {vdd}
 VCMs vcms 0 1.2
@@ -35,8 +35,8 @@ Vent ent 0 PWL(0 0 0.1u 0 0.103u {vdd})
 XB ibias ib1 ib2 ent avddt 0 bias
 Vph1 ph1 0 PULSE(0 {vdd} 8n 3n 3n 484n 1u)
 Vph2 ph2 0 PULSE(0 {vdd} 508n 3n 3n 484n 1u)
-Vp2t p2t 0 PULSE(0 {vdd} 2.508u 3n 3n 484n 1u)
-Vrst rst 0 PWL(0 {vdd} 2.0u {vdd} 2.003u 0)
+Vp2t p2t 0 PULSE(0 {vdd} 1.508u 3n 3n 484n 1u)
+Vrst rst 0 PWL(0 {vdd} 1.5u {vdd} 1.503u 0)
 RBP vcm botp 200
 RBN vcm botn 200
 XDP0 topp botp cap_cmim w=7.25u l=7.25u
@@ -113,7 +113,7 @@ Xwy1n y1n 0 cparasitic c=25f
 Xwy2p y2p 0 cparasitic c=15f
 Xwy2n y2n 0 cparasitic c=15f
 Xwq q 0 cparasitic c=30f
-* 1e12 ohm DC paths for nodes that float at t=0 (all switches open); negligible over the 4 us run
+* 1e12 ohm DC paths for nodes that float at t=0 (all switches open); negligible over the 3 us run
 RFT1 topp vcm 1e12
 RFT2 topn vcm 1e12
 RFT3 xt.xota.sap vcm 1e12
@@ -121,6 +121,9 @@ RFT4 xt.xota.san vcm 1e12
 RFT5 xt.xota.sbp vcm 1e12
 RFT6 xt.xota.sbn vcm 1e12
 * ---------- 2a) open loop ----------
+* the AC copies have their own 1.2 V (vcma), apart from the transient circuit's vcm
+VCMa vcmas 0 1.2
+RCMa vcmas vcma 10
 IBA iba 0 10u
 VAC acp 0 dc 0 ac 0.5
 EAC acn 0 acp 0 -1
@@ -132,7 +135,7 @@ BAp aclp 0 V = max(0.6, min(1.6, v(aoutp)))
 BAn acln 0 V = max(0.6, min(1.6, v(aoutn)))
 LAp aclp ainn 1e9
 LAn acln ainp 1e9
-XA ainp ainn aoutp aoutn vcm iba hi 0 hi avdd 0 ota1
+XA ainp ainn aoutp aoutn vcma iba hi 0 hi avdd 0 ota1
 XLAp aoutp 0 cap_cmim w=32u l=32u
 XLAn aoutn 0 cap_cmim w=32u l=32u
 RAp aoutp aavg 10meg
@@ -143,11 +146,11 @@ Vy2p qy2p 0 1.21
 Vy2n qy2n 0 1.19
 * ---------- 2b) integrate: Cs + Ci1 ----------
 IBI ibi 0 10u
-XI iinp iinn ioutp ioutn vcm ibi hi 0 hi avdd 0 ota1
+XI iinp iinn ioutp ioutn vcma ibi hi 0 hi avdd 0 ota1
 VJIp iinn ifbp dc 0 ac 0.5
 VJIn iinp ifbn dc 0 ac -0.5
-XCSIp ifbp vcm cap_cmim w=41.3u l=41.3u
-XCSIn ifbn vcm cap_cmim w=41.3u l=41.3u
+XCSIp ifbp vcma cap_cmim w=41.3u l=41.3u
+XCSIn ifbn vcma cap_cmim w=41.3u l=41.3u
 XCIIp ifbp ioutp cap_cmim w=41.3u l=41.3u
 XCIIn ifbn ioutn cap_cmim w=41.3u l=41.3u
 BIp iclp 0 V = max(0.6, min(1.6, v(ioutp)))
@@ -158,13 +161,13 @@ RIp ioutp iavg 10meg
 RIn ioutn iavg 10meg
 LIc xi.cmfb iavg 1e9
 IBI2 ibi2 0 10u
-XI2 ioutp ioutn iy2p iy2n vcm ibi2 lo lo hi hi avdd 0 int2
+XI2 ioutp ioutn iy2p iy2n vcma ibi2 lo lo hi hi avdd 0 int2
 XIQ ioutp ioutn qy2p qy2n lo iq avdd 0 quantizer
 XwIp ioutp 0 cparasitic c=25f
 XwIn ioutn 0 cparasitic c=25f
 * ---------- 2c) hold: Ci1 only ----------
 IBH ibh 0 10u
-XH hinp hinn houtp houtn vcm ibh hi hi 0 avdd 0 ota1
+XH hinp hinn houtp houtn vcma ibh hi hi 0 avdd 0 ota1
 VJHp hinn hfbp dc 0 ac 0.5
 VJHn hinp hfbn dc 0 ac -0.5
 XCIHp hfbp houtp cap_cmim w=41.3u l=41.3u
@@ -177,25 +180,25 @@ RHp houtp havg 10meg
 RHn houtn havg 10meg
 LHc xh.cmfb havg 1e9
 IBH2 ibh2 0 10u
-XH2 houtp houtn hy2p hy2n vcm ibh2 lo hi lo hi avdd 0 int2
+XH2 houtp houtn hy2p hy2n vcma ibh2 lo hi lo hi avdd 0 int2
 XHQ houtp houtn qy2p qy2n hi hq avdd 0 quantizer
 XwHp houtp 0 cparasitic c=25f
 XwHn houtn 0 cparasitic c=25f
 * ---------- 2d) reset: unity feedback through int1's rst switch device ----------
 IBR ibr 0 10u
-XR rinp rinn routp routn vcm ibr hi hi 0 avdd 0 ota1
+XR rinp rinn routp routn vcma ibr hi hi 0 avdd 0 ota1
 VJRp rinn rfbp dc 0 ac 0.5
 VJRn rinp rfbn dc 0 ac -0.5
 XRSp rfbp hi routp 0 sg13_hv_nmos w=1u l=0.45u ng=1
 XRSn rfbn hi routn 0 sg13_hv_nmos w=1u l=0.45u ng=1
 * DC paths while the copy is unpowered (switch off during the transient); 1e12 ohm, negligible at AC
-RFRp rfbp vcm 1e12
-RFRn rfbn vcm 1e12
+RFRp rfbp vcma 1e12
+RFRn rfbn vcma 1e12
 RRap routp ravg 10meg
 RRan routn ravg 10meg
 LRc xr.cmfb ravg 1e9
 IBR2 ibr2 0 10u
-XR2 routp routn ry2p ry2n vcm ibr2 lo hi lo hi avdd 0 int2
+XR2 routp routn ry2p ry2n vcma ibr2 lo hi lo hi avdd 0 int2
 XRQ routp routn qy2p qy2n hi rq avdd 0 quantizer
 XwRp routp 0 cparasitic c=25f
 XwRn routn 0 cparasitic c=25f
@@ -288,25 +291,16 @@ echo "pm_int_deg = $&pm_int_deg"
 echo "pm_hold_deg = $&pm_hold_deg"
 echo "pm_rst_deg = $&pm_rst_deg"
 echo "pm_deg = $&pm_deg"
-* ---- transient operating point (AC copies switched off) ----
-alter VDD dc=0
-alter VH dc=0
-alter IBA dc=0
-alter IBI dc=0
-alter IBI2 dc=0
-alter IBH dc=0
-alter IBH2 dc=0
-alter IBR dc=0
-alter IBR2 dc=0
-tran 4n 4u 0 4n
+* ---- transient operating point (the AC copies stay at their operating point: nothing drives them) ----
+tran 2n 3u
 let tocm=(v(y1p)+v(y1n))/2
 let tx1=(v(xt.xota.x1p)+v(xt.xota.x1n))/2
 let out_cm_v=999
 let x1_v=999
-meas tran out_cm_v find tocm at=3.95u
-meas tran x1_v find tx1 at=3.95u
-meas tran x1p_v find v(xt.xota.x1p) at=3.95u
-meas tran x1n_v find v(xt.xota.x1n) at=3.95u
+meas tran out_cm_v find tocm at=2.95u
+meas tran x1_v find tx1 at=2.95u
+meas tran x1p_v find v(xt.xota.x1p) at=2.95u
+meas tran x1n_v find v(xt.xota.x1n) at=2.95u
 echo "out_cm_v = $&out_cm_v"
 echo "x1_v = $&x1_v"
 .endc

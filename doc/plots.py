@@ -31,43 +31,41 @@ def read_raw(path):
     return {n: arr[:, j] for j, n in enumerate(names)}
 
 
+def figure(t, mask, panels, title, path):
+    """panels: a list of (ylabel, [(values, label or None, line width), ...]), one axis each."""
+    fig, axes = plt.subplots(len(panels), 1, figsize=(7, 5), sharex=True)
+    for ax, (ylabel, traces) in zip(axes, panels):
+        for y, label, lw in traces:
+            ax.plot(t[mask], y[mask], label=label, lw=lw)
+        ax.set_ylabel(ylabel)
+        if any(label for _, label, _ in traces):
+            ax.legend(loc="upper right", fontsize=8)
+    axes[-1].set_xlabel("time (us)")
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
 def main(run_dir):
     w = read_raw(os.path.join(run_dir, "conv_start.raw"))
     t = w["time"] * 1e6
     out = os.path.dirname(os.path.abspath(__file__))
-
-    m = (t >= 6.5) & (t <= 14.0)
-    fig, ax = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
-    ax[0].plot(t[m], w["v(xadc.topp)"][m], label="topp")
-    ax[0].plot(t[m], w["v(xadc.topn)"][m], label="topn")
-    ax[0].set_ylabel("V")
-    ax[0].legend(loc="upper right", fontsize=8)
-    ax[1].plot(t[m], 1e3 * (w["v(xadc.topp)"][m] - w["v(xadc.topn)"][m]))
-    ax[1].set_ylabel("topp-topn (mV)")
-    ax[2].plot(t[m], w["v(xadc.sclk)"][m], label="sclk")
-    ax[2].plot(t[m], w["v(xadc.sarq)"][m], label="sar q")
-    ax[2].plot(t[m], w["v(xadc.p1t)"][m], label="p1t", lw=0.8)
-    ax[2].set_ylabel("V")
-    ax[2].set_xlabel("time (us)")
-    ax[2].legend(loc="upper right", fontsize=8)
-    fig.suptitle("Calibration: sample (7 us) and coarse SAR (8-13 us); schematic, tt 3.3 V 27 C", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "conv_start_sar.png"), dpi=90)
-
-    m = (t >= 13.5) & (t <= t[-1])
-    fig, ax = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
-    ax[0].plot(t[m], 1e3 * (w["v(xadc.y1p)"][m] - w["v(xadc.y1n)"][m]))
-    ax[0].set_ylabel("y1 (mV)")
-    ax[1].plot(t[m], 1e3 * (w["v(xadc.y2p)"][m] - w["v(xadc.y2n)"][m]))
-    ax[1].set_ylabel("y2 (mV)")
-    ax[2].plot(t[m], w["v(xadc.q)"][m], label="q")
-    ax[2].plot(t[m], w["v(xadc.p2t)"][m], label="p2t", lw=0.8)
-    ax[2].set_ylabel("V")
-    ax[2].set_xlabel("time (us)")
-    ax[2].legend(loc="upper right", fontsize=8)
-    fig.suptitle("Calibration, first fine cycles (k forced to 15, 0 V): schematic, tt 3.3 V 27 C", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "conv_start_fine.png"), dpi=90)
+    topd = 1e3 * (w["v(xadc.topp)"] - w["v(xadc.topn)"])
+    y1 = 1e3 * (w["v(xadc.y1p)"] - w["v(xadc.y1n)"])
+    y2 = 1e3 * (w["v(xadc.y2p)"] - w["v(xadc.y2n)"])
+    figure(t, (t >= 6.5) & (t <= 14.0),
+           [("V", [(w["v(xadc.topp)"], "topp", 1.5), (w["v(xadc.topn)"], "topn", 1.5)]),
+            ("topp-topn (mV)", [(topd, None, 1.5)]),
+            ("V", [(w["v(xadc.sclk)"], "sclk", 1.5), (w["v(xadc.sarq)"], "sar q", 1.5),
+                   (w["v(xadc.p1t)"], "p1t", 0.8)])],
+           "Calibration: sample (7 us) and coarse SAR (8-13 us); schematic, tt 3.3 V 27 C",
+           os.path.join(out, "conv_start_sar.png"))
+    figure(t, t >= 13.5,
+           [("y1 (mV)", [(y1, None, 1.5)]),
+            ("y2 (mV)", [(y2, None, 1.5)]),
+            ("V", [(w["v(xadc.q)"], "q", 1.5), (w["v(xadc.p2t)"], "p2t", 0.8)])],
+           "Calibration, first fine cycles (k forced to 15, 0 V): schematic, tt 3.3 V 27 C",
+           os.path.join(out, "conv_start_fine.png"))
     return 0
 
 

@@ -4,7 +4,7 @@
 .subckt sar_latch inp inn clk q avdd vss
 XMc1 clkb clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1        $ clock complement, drives tail and reset gates
 XMc2 clkb clk avdd avdd sg13_hv_pmos w=3u l=0.4u ng=1       $ pull-down of clkb turns the tail on: fast nmos side matters
-XMt tail clkb avdd avdd sg13_hv_pmos w=1u l=2u ng=1         $ tail switch and current limit (~40 uA at typ): pair in weak inversion, input gain before the latch
+XMt tail clkb avdd avdd sg13_hv_pmos w=1u l=2u ng=1         $ tail switch and current limit (~40 uA at typ): pair at low overdrive, input gain before the latch
 XM1 x1 inp tail avdd sg13_hv_pmos w=24u l=1u ng=6           $ input pair: WL 24 um^2, dVt 4.5*sqrt(2/24) = 1.3 mV; l=1u: kit dL (3 nm, not area-scaled) gives 0.8 mV
 XM2 x2 inn tail avdd sg13_hv_pmos w=24u l=1u ng=6           $ same as XM1
 XM3 o1 o2 x1 avdd sg13_hv_pmos w=3u l=0.8u ng=1             $ cross-coupled pmos: WL 2.4 um^2, dVt referred to the input x0.04 (measured)

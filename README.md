@@ -30,10 +30,15 @@ DVDD = 1.08–1.32 V, -40 to 105 C.
             bias: IBIAS diode (always on) -> ib1 (ota1), ib2 (ota2), gated by en
 ```
 
-Blocks (one subcircuit a file, hand-written SPICE on the kit): `cells/cdac.spice`, `sar_latch`, `ota1`, `int1`,
-`ota2`, `int2`, `quantizer`, `ls_up`, `ls_down`, `phase_gen`, `bias`; top level `cells/zoom_adc.spice`; controller
-`rtl/zoom_ctrl.sv`. Changes to the plan's ports and timing: `doc/architecture-changes.md`. Review findings and
-their tests: `doc/review.md` and `doc/design_review.rst`. Design failures met on the way: `doc/notes/`.
+Blocks, one hand-written SPICE subcircuit a file on the kit's sg13_hv devices and cap_cmim, the reason for each
+size beside the device: `cells/cdac.spice`, `sar_latch`, `ota1`, `int1`, `ota2`, `int2`, `quantizer`, `ls_up`,
+`ls_down`, `phase_gen`, `bias`. Top level: `cells/zoom_adc.spice` (instances, estimated wire loads from the kit's
+cparasitic, the kit's sg13g2 buffers before every ls_up, the controller through ngspice's d_cosim on Icarus).
+Controller: `rtl/zoom_ctrl.sv`. Benches: plain ngspice decks in `benches/`, run by `signoff` (configuration
+`signoff/zoom.toml`, which includes the specification's locked rows). Where the built design departs from the
+plan's ports and timing, the note "Changes to the plan's ports and timing" says why; the review findings and their
+tests are in "Review findings: tests and runs" and "Second review of the plan: cases that held"; each design
+failure met on the way has its note under `doc/notes/`.
 
 ## Results
 

@@ -88,7 +88,7 @@ Measured on this machine (8 cores, ngspice 45, one thread a run, several simulat
 | `make` (calibration, then one +0.1 V conversion: 487 us) | about 7 h, estimated from that rate; not run to its end here | |
 | conv_typ and conv (647 us each) | about 9 h each, estimated; CI stops them at their 20-minute limit | |
 | the block benches (ota1, ota1_cm, ota2, ota2_cm, offset, sar_offset, q2dac) | 0.5 to 3 min per run at typical | signoff sim at typ, 2026-12-19 |
-| `make test` (CI): the smoke bench and the full `signoff run` | 54 min wall, 379 CPU-min on 8 cores (the 30-minute aim is missed) | full signoff run of 2026-12-19 22:05 |
+| `make test` (CI): the smoke bench and the full `signoff run` | 55 min 38 s wall, 413 CPU-min on 8 cores (the 30-minute aim is missed); ends SIGNOFF OPEN | `.ci/run` on a clean clone, 2026-12-19 23:03 (the full run of 22:05 took 54 min) |
 
 The plan's budget was 4 minutes per conversion (design review R9): the whole converter is about 35 times slower.
 Why, and what was tried, is in the design note "Whole-converter transient: hours, not minutes, per conversion":

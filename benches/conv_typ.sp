@@ -10,10 +10,8 @@ Vinp inp_s 0 pwl(0 {vcmi} 326.2u {vcmi} 326.21u {vcmi+vin2/2} 486.2u {vcmi+vin2/
 Vinn inn_s 0 pwl(0 {vcmi} 326.2u {vcmi} 326.21u {vcmi-vin2/2} 486.2u {vcmi-vin2/2} 486.21u {vcmi-vin3/2})
 .control
 set num_threads=1
-save i(vavdd) v(avdd_s) v(inp_s) v(inn_s) v(xadc.topp) v(xadc.topn) v(xadc.y1p) v(xadc.y1n) v(xadc.y2p) v(xadc.y2n) v(xadc.q)
+save i(vavdd) v(avdd_s) v(inp_s) v(inn_s) v(xadc.y1p) v(xadc.y1n) v(xadc.y2p) v(xadc.y2n)
 tran 50n 647u uic
-* waveforms for the datasheet's plots (doc/plots.py reads this file from the run folder; it is not committed)
-write conv_typ.raw v(xadc.topp) v(xadc.topn) v(xadc.y1p) v(xadc.y1n) v(xadc.y2p) v(xadc.y2n) v(xadc.q)
 * design review R4: output common mode of both integrators at the end of the first fine cycle of the calibration
 meas tran y1p_cal find v(xadc.y1p) at=14.99u
 meas tran y1n_cal find v(xadc.y1n) at=14.99u

@@ -1,124 +1,108 @@
-rouse-zoom ota1_cm: start-up of the first OTA's switched-capacitor common-mode loop from enable
-* int1 (cell) with a 32 x 80 fF cap_cmim DAC model per side (bottom plates at vcm through 200 ohm), bias cell, y1
-* loaded by the int2 and quantizer cells (clocked) and 25 fF wire per side. ph1/ph2 free-running from t = 0,
-* p1t = ph1, rst high (int1 in reset, as after start-up). en (int1, int2 and bias) rises at 1.000-1.003 us.
-* The output CM (v(y1p) + v(y1n))/2 is sampled just before every phase end (0.49 and 0.99 us of each cycle);
-* settle_us = time from en rising to the first sample from which this and all later samples stay within 1 mV of
-* the last one (5.99 us). cm_final_v = last sample; cm_drift_mv = last minus the sample one cycle earlier.
-.options method=gear reltol=1e-4
-VDD avdd 0 {vdd}
-VCMs vcms 0 1.2
-RCM vcms vcm 10
-IBS avdd ibias 10u
-Vens ens 0 PWL(0 0 1.0u 0 1.003u {vdd})
-Ren ens en 1k
-XB ibias ib1 ib2 en avdd 0 bias
-Vph1 ph1 0 PULSE(0 {vdd} 8n 3n 3n 484n 1u)
-Vph2 ph2 0 PULSE(0 {vdd} 508n 3n 3n 484n 1u)
-VLO lo 0 0
-VH hi 0 {vdd}
+* rouse-zoom ota1_cm: start-up of the first OTA's switched-capacitor common-mode loop from enable
+* int1 loaded by int2 and the quantizer, in reset with the phases running; en rises at 1 us. The output CM is
+* sampled at the end of every phase; settle_us is the time from en to the first sample from which it stays within
+* 10 mV of vcm (the CM target, VREF; a tenth of the out_cm rows' 0.1 V band) to the end of the window (5.99 us),
+* else 999.
+.options method=gear reltol=1e-4 rshunt=1e12
+
+* ---- DRIVERS ----
+* every phase, rst and en line: a 1 kohm source with 2 ns edges into two hv inverters (phase_gen's output stage)
+.subckt driver in out avdd vss
+XMn1 mid in vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMp1 mid in avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMn2 out mid vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMp2 out mid avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1
+.ends driver
+
+* ---- SUPPLIES ----
+* supplies, reference and bias ramp from 0 V: the circuit's DC solution is all nodes at 0 V
+VDDS avdds 0 PWL(0 0 50n {vdd})
+RDD avdds avdd 1
+VREFS vrefs 0 PWL(0 0 50n 1.2)
+RREF vrefs vcm 10
+IBS avdd ibias PWL(0 0 50n 10u)
+
+* ---- PHASES ----
+* phases free-running, int1 in reset (rst high, p2t low) as after start-up; en rises at 1 us
+Vph1s ph1s 0 PULSE(0 {vdd} 8n 2n 2n 486n 1u)
+Rph1 ph1s ph1i 1k
+Xdph1 ph1i ph1 avdd 0 driver
+Vph2s ph2s 0 PULSE(0 {vdd} 508n 2n 2n 486n 1u)
+Rph2 ph2s ph2i 1k
+Xdph2 ph2i ph2 avdd 0 driver
+Vp1ts p1ts 0 PULSE(0 {vdd} 8n 2n 2n 486n 1u)
+Rp1t p1ts p1ti 1k
+Xdp1t p1ti p1t avdd 0 driver
+Vp2ts p2ts 0 0
+Rp2t p2ts p2ti 1k
+Xdp2t p2ti p2t avdd 0 driver
+Vqcks qcks 0 PULSE(0 {vdd} 8n 2n 2n 486n 1u)
+Rqck qcks qcki 1k
+Xdqck qcki qclk avdd 0 driver
+Vrsts rsts 0 PWL(0 0 50n {vdd})
+Rrst rsts rsti 1k
+Xdrst rsti rst avdd 0 driver
+Vens ens 0 PWL(0 0 1u 0 1.002u {vdd})
+Ren ens eni 1k
+Xden eni en avdd 0 driver
+Xwph1 ph1 0 cparasitic c=40f
+Xwph2 ph2 0 cparasitic c=40f
+Xwp1t p1t 0 cparasitic c=40f
+Xwp2t p2t 0 cparasitic c=40f
+Xwqck qclk 0 cparasitic c=15f
+Xwrst rst 0 cparasitic c=30f
+Xwen en 0 cparasitic c=30f
+
+* ---- INTEGRATORS ----
+* DAC model: 32 units of 80 fF a side (m copies share one mismatch draw: nominal runs only), bottom plates at vcm
+* through 200 ohm (zero input)
 RBP vcm botp 200
 RBN vcm botn 200
-XDP0 topp botp cap_cmim w=7.25u l=7.25u
-XDN0 topn botn cap_cmim w=7.25u l=7.25u
-XDP1 topp botp cap_cmim w=7.25u l=7.25u
-XDN1 topn botn cap_cmim w=7.25u l=7.25u
-XDP2 topp botp cap_cmim w=7.25u l=7.25u
-XDN2 topn botn cap_cmim w=7.25u l=7.25u
-XDP3 topp botp cap_cmim w=7.25u l=7.25u
-XDN3 topn botn cap_cmim w=7.25u l=7.25u
-XDP4 topp botp cap_cmim w=7.25u l=7.25u
-XDN4 topn botn cap_cmim w=7.25u l=7.25u
-XDP5 topp botp cap_cmim w=7.25u l=7.25u
-XDN5 topn botn cap_cmim w=7.25u l=7.25u
-XDP6 topp botp cap_cmim w=7.25u l=7.25u
-XDN6 topn botn cap_cmim w=7.25u l=7.25u
-XDP7 topp botp cap_cmim w=7.25u l=7.25u
-XDN7 topn botn cap_cmim w=7.25u l=7.25u
-XDP8 topp botp cap_cmim w=7.25u l=7.25u
-XDN8 topn botn cap_cmim w=7.25u l=7.25u
-XDP9 topp botp cap_cmim w=7.25u l=7.25u
-XDN9 topn botn cap_cmim w=7.25u l=7.25u
-XDP10 topp botp cap_cmim w=7.25u l=7.25u
-XDN10 topn botn cap_cmim w=7.25u l=7.25u
-XDP11 topp botp cap_cmim w=7.25u l=7.25u
-XDN11 topn botn cap_cmim w=7.25u l=7.25u
-XDP12 topp botp cap_cmim w=7.25u l=7.25u
-XDN12 topn botn cap_cmim w=7.25u l=7.25u
-XDP13 topp botp cap_cmim w=7.25u l=7.25u
-XDN13 topn botn cap_cmim w=7.25u l=7.25u
-XDP14 topp botp cap_cmim w=7.25u l=7.25u
-XDN14 topn botn cap_cmim w=7.25u l=7.25u
-XDP15 topp botp cap_cmim w=7.25u l=7.25u
-XDN15 topn botn cap_cmim w=7.25u l=7.25u
-XDP16 topp botp cap_cmim w=7.25u l=7.25u
-XDN16 topn botn cap_cmim w=7.25u l=7.25u
-XDP17 topp botp cap_cmim w=7.25u l=7.25u
-XDN17 topn botn cap_cmim w=7.25u l=7.25u
-XDP18 topp botp cap_cmim w=7.25u l=7.25u
-XDN18 topn botn cap_cmim w=7.25u l=7.25u
-XDP19 topp botp cap_cmim w=7.25u l=7.25u
-XDN19 topn botn cap_cmim w=7.25u l=7.25u
-XDP20 topp botp cap_cmim w=7.25u l=7.25u
-XDN20 topn botn cap_cmim w=7.25u l=7.25u
-XDP21 topp botp cap_cmim w=7.25u l=7.25u
-XDN21 topn botn cap_cmim w=7.25u l=7.25u
-XDP22 topp botp cap_cmim w=7.25u l=7.25u
-XDN22 topn botn cap_cmim w=7.25u l=7.25u
-XDP23 topp botp cap_cmim w=7.25u l=7.25u
-XDN23 topn botn cap_cmim w=7.25u l=7.25u
-XDP24 topp botp cap_cmim w=7.25u l=7.25u
-XDN24 topn botn cap_cmim w=7.25u l=7.25u
-XDP25 topp botp cap_cmim w=7.25u l=7.25u
-XDN25 topn botn cap_cmim w=7.25u l=7.25u
-XDP26 topp botp cap_cmim w=7.25u l=7.25u
-XDN26 topn botn cap_cmim w=7.25u l=7.25u
-XDP27 topp botp cap_cmim w=7.25u l=7.25u
-XDN27 topn botn cap_cmim w=7.25u l=7.25u
-XDP28 topp botp cap_cmim w=7.25u l=7.25u
-XDN28 topn botn cap_cmim w=7.25u l=7.25u
-XDP29 topp botp cap_cmim w=7.25u l=7.25u
-XDN29 topn botn cap_cmim w=7.25u l=7.25u
-XDP30 topp botp cap_cmim w=7.25u l=7.25u
-XDN30 topn botn cap_cmim w=7.25u l=7.25u
-XDP31 topp botp cap_cmim w=7.25u l=7.25u
-XDN31 topn botn cap_cmim w=7.25u l=7.25u
+XDP topp botp cap_cmim w=7.25u l=7.25u m=32
+XDN topn botn cap_cmim w=7.25u l=7.25u m=32
+XB ibias ib1 ib2 en avdd 0 bias
+XT topp topn y1p y1n vcm ib1 en ph1 ph2 p1t p2t rst avdd 0 int1
+XT2 y1p y1n y2p y2n vcm ib2 en ph1 ph2 rst avdd 0 int2
+XTQ y1p y1n y2p y2n qclk q avdd 0 quantizer
 Xwtp topp 0 cparasitic c=40f
 Xwtn topn 0 cparasitic c=40f
-XT topp topn y1p y1n vcm ib1 en ph1 ph2 ph1 lo hi avdd 0 int1
-XT2 y1p y1n y2p y2n vcm ib2 en ph1 ph2 hi avdd 0 int2
-XTQ y1p y1n y2p y2n ph1 q avdd 0 quantizer
 Xwy1p y1p 0 cparasitic c=25f
 Xwy1n y1n 0 cparasitic c=25f
 Xwy2p y2p 0 cparasitic c=15f
 Xwy2n y2n 0 cparasitic c=15f
 Xwq q 0 cparasitic c=30f
-RFT1 topp vcm 1e12
-RFT2 topn vcm 1e12
-RFT3 xt.xota.sap vcm 1e12
-RFT4 xt.xota.san vcm 1e12
-RFT5 xt.xota.sbp vcm 1e12
-RFT6 xt.xota.sbn vcm 1e12
+Xwib1 ib1 0 cparasitic c=20f
+Xwib2 ib2 0 cparasitic c=20f
+
 .control
 set num_threads=1
-tran 1n 6u
-let ocm=(v(y1p)+v(y1n))/2
+set noinit
+tran 2n 6u
+let cmerr = (v(y1p) + v(y1n))/2 - v(vcm)
+let ocm = (v(y1p) + v(y1n))/2
+let cm_final_v = 999
+let errfinal = 999
 meas tran cm_final_v find ocm at=5.99u
-meas tran cmprev find ocm at=4.99u
-let cm_drift_mv=(cm_final_v-cmprev)*1000
-echo "cm_drift_mv = $&cm_drift_mv"
-let tset=5.99e-6
-let k=9
+meas tran errfinal find cmerr at=5.99u
+let cm_err_mv = errfinal*1000
+echo "cm_err_mv = $&cm_err_mv"
+* walk back from the last sample while the CM stays within 10 mV of vcm
+let tset = 1
+let k = 9
 while k >= 0
-  let ts=1.49e-6+k*0.5e-6
-  meas tran cmk find ocm at=$&ts
-  if abs(cmk-cm_final_v) > 1e-3
+  let ts = 1.49e-6 + k*0.5e-6
+  let errk = 1
+  meas tran errk find cmerr at=$&ts
+  if abs(errk) > 10e-3
     break
   end
-  let tset=ts
-  let k=k-1
+  let tset = ts
+  let k = k - 1
 end
-let settle_us=(tset-1.0015e-6)*1e6
+let settle_us = 999
+if tset < 1
+  let settle_us = (tset - 1.001e-6)*1e6
+end
 echo "settle_us = $&settle_us"
 .endc
 .end

@@ -1,51 +1,93 @@
-rouse-zoom ota2_cm: start-up of the second OTA's common-mode loops from enable
-* int2 (cell), bias cell, y2 loaded by the quantizer cell (clk = ph1) and 15 fF wire per side; y1 from 1 kohm
-* sources at 1.2 V common mode, +0.1 V differential. ph1/ph2 free-running from t = 0, rst high (int2 in reset, as
-* after start-up). en (int2 and bias) rises at 1.000-1.003 us.
-* The output CM (v(y2p) + v(y2n))/2 is sampled just before every phase end (0.49 and 0.99 us of each cycle);
-* settle_us = time from en rising to the first sample from which this and all later samples stay within 1 mV of
-* the last one (5.99 us). cm_final_v = last sample; cm_drift_mv = last minus the sample one cycle earlier.
-.options method=gear reltol=1e-4
-VDD avdd 0 {vdd}
-VCMs vcms 0 1.2
-RCM vcms vcm 10
-IBS avdd ibias 10u
-Vens ens 0 PWL(0 0 1.0u 0 1.003u {vdd})
-Ren ens en 1k
-XB ibias ib1 ib2 en avdd 0 bias
+* rouse-zoom ota2_cm: start-up of the second OTA's switched-capacitor common-mode loop from enable
+* int2 loaded by the quantizer, in reset with the phases running, y1 from 1 kohm sources at +0.1 V; en rises at
+* 1 us. The output CM is sampled at the end of every phase; settle_us is the time from en to the first sample from
+* which it stays within 10 mV of vcm (the CM target, VREF; a tenth of the out_cm rows' 0.1 V band) to the end of
+* the window (5.99 us), else 999.
+.options method=gear reltol=1e-4 rshunt=1e12
+
+* ---- DRIVERS ----
+* every phase, rst and en line: a 1 kohm source with 2 ns edges into two hv inverters (phase_gen's output stage)
+.subckt driver in out avdd vss
+XMn1 mid in vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMp1 mid in avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMn2 out mid vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMp2 out mid avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1
+.ends driver
+
+* ---- SUPPLIES ----
+* supplies, reference, bias and inputs ramp from 0 V: the circuit's DC solution is all nodes at 0 V
+VDDS avdds 0 PWL(0 0 50n {vdd})
+RDD avdds avdd 1
+VREFS vrefs 0 PWL(0 0 50n 1.2)
+RREF vrefs vcm 10
+IBS avdd ibias PWL(0 0 50n 10u)
 Rib1 ib1 avdd 100k
-Vph1 ph1 0 PULSE(0 {vdd} 8n 3n 3n 484n 1u)
-Vph2 ph2 0 PULSE(0 {vdd} 508n 3n 3n 484n 1u)
-VH hi 0 {vdd}
-Vyp yps 0 1.25
-Vyn yns 0 1.15
-Ryp yps y1p 1k
-Ryn yns y1n 1k
-XI y1p y1n y2p y2n vcm ib2 en ph1 ph2 hi avdd 0 int2
-XQ y1p y1n y2p y2n ph1 q avdd 0 quantizer
+VY1p y1ps 0 PWL(0 0 50n 1.25)
+VY1n y1ns 0 PWL(0 0 50n 1.15)
+RY1p y1ps y1p 1k
+RY1n y1ns y1n 1k
+
+* ---- PHASES ----
+* phases free-running, int2 in reset (rst high) as after start-up; en rises at 1 us
+Vph1s ph1s 0 PULSE(0 {vdd} 8n 2n 2n 486n 1u)
+Rph1 ph1s ph1i 1k
+Xdph1 ph1i ph1 avdd 0 driver
+Vph2s ph2s 0 PULSE(0 {vdd} 508n 2n 2n 486n 1u)
+Rph2 ph2s ph2i 1k
+Xdph2 ph2i ph2 avdd 0 driver
+Vqcks qcks 0 PULSE(0 {vdd} 8n 2n 2n 486n 1u)
+Rqck qcks qcki 1k
+Xdqck qcki qclk avdd 0 driver
+Vrsts rsts 0 PWL(0 0 50n {vdd})
+Rrst rsts rsti 1k
+Xdrst rsti rst avdd 0 driver
+Vens ens 0 PWL(0 0 1u 0 1.002u {vdd})
+Ren ens eni 1k
+Xden eni en avdd 0 driver
+Xwph1 ph1 0 cparasitic c=40f
+Xwph2 ph2 0 cparasitic c=40f
+Xwqck qclk 0 cparasitic c=15f
+Xwrst rst 0 cparasitic c=30f
+Xwen en 0 cparasitic c=30f
+
+* ---- INTEGRATOR ----
+XB ibias ib1 ib2 en avdd 0 bias
+XI y1p y1n y2p y2n vcm ib2 en ph1 ph2 rst avdd 0 int2
+XQ y1p y1n y2p y2n qclk q avdd 0 quantizer
 Xwy2p y2p 0 cparasitic c=15f
 Xwy2n y2n 0 cparasitic c=15f
 Xwq q 0 cparasitic c=30f
+Xwib2 ib2 0 cparasitic c=20f
+
 .control
 set num_threads=1
-tran 1n 6u
-let ocm=(v(y2p)+v(y2n))/2
+set noinit
+tran 2n 6u
+let cmerr = (v(y2p) + v(y2n))/2 - v(vcm)
+let ocm = (v(y2p) + v(y2n))/2
+let cm_final_v = 999
+let errfinal = 999
 meas tran cm_final_v find ocm at=5.99u
-meas tran cmprev find ocm at=4.99u
-let cm_drift_mv=(cm_final_v-cmprev)*1000
-echo "cm_drift_mv = $&cm_drift_mv"
-let tset=5.99e-6
-let k=9
+meas tran errfinal find cmerr at=5.99u
+let cm_err_mv = errfinal*1000
+echo "cm_err_mv = $&cm_err_mv"
+* walk back from the last sample while the CM stays within 10 mV of vcm
+let tset = 1
+let k = 9
 while k >= 0
-  let ts=1.49e-6+k*0.5e-6
-  meas tran cmk find ocm at=$&ts
-  if abs(cmk-cm_final_v) > 1e-3
+  let ts = 1.49e-6 + k*0.5e-6
+  let errk = 1
+  meas tran errk find cmerr at=$&ts
+  if abs(errk) > 10e-3
     break
   end
-  let tset=ts
-  let k=k-1
+  let tset = ts
+  let k = k - 1
 end
-let settle_us=(tset-1.0015e-6)*1e6
+let settle_us = 999
+if tset < 1
+  let settle_us = (tset - 1.001e-6)*1e6
+end
 echo "settle_us = $&settle_us"
 .endc
 .end

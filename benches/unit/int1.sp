@@ -1,140 +1,119 @@
-* int1 unit bench: integration of a known input over 5 fine cycles, typical corner (tt, 3.3 V, 27 C).
-* DAC model: 32 x 80 fF cap_cmim per side, bottom plates driven through 200 ohm (switch-like) by PWL sources:
-* ph1 (p1t): Vin, ph2 (p2t): Vdac, changing in the non-overlap gaps after p1t/p2t open (bottom-plate sampling).
-* Vinp - Vinn = +40 mV every cycle; Vdacp - Vdacn = 0, 0, 0, +100 mV, +100 mV -> ideal y1 steps +40 +40 +40 -60 -60 mV.
-* en rises at 1.003 us (rst high, outputs precharged at vcm while en low); rst falls at 5.0 us; p2t from 5.508 us.
-* Prints: step<k>_mv (measured differential y1 step per cycle), err<k>_pct (vs Cs/Ci1 x (Vin - Vdac)),
-* settle_err<k>_uv (y1 450 ns after p2t rises vs end of ph2), settle_us (output CM within 1 mV of final after en rises),
-* ocm_v, idd_ua.
+* int1 unit bench: integration of a known input over 5 fine cycles, typical corner (tt, 3.3 V, 27 C)
+* Vinp - Vinn = +40 mV every cycle; Vdacp - Vdacn = 0, 0, 0, +100 mV, +100 mV: ideal y1 steps +40 +40 +40 -60 -60 mV.
+* Prints step<k>_mv, err<k>_pct (against Cs/Ci1 (Vin - Vdac)), settle_err<k>_uv (y1 450 ns after p2t rises against
+* the end of ph2), settle_us (output CM within 10 mV of vcm from then on, from en), ocm_v, idd_ua (int1 alone).
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include /work/main/cells/ota1.spice
 .include /work/main/cells/int1.spice
+.include /work/main/cells/ota2.spice
+.include /work/main/cells/int2.spice
+.include /work/main/cells/quantizer.spice
 .include /work/main/cells/bias.spice
 .temp 27
-.options method=gear reltol=1e-4
-VDD avdd 0 3.3
-VCMs vcms 0 1.2
-RCM vcms vcm 10
-VREFS vrefs 0 3.3
-IB vrefs ibias 10u
-XB ibias ib1 ib2 en avdd 0 bias
-Rib2 ib2 vrefs 100k
-Ven en 0 PWL(0 0 1.003u 0 1.006u 3.3)
-Vph1 ph1 0 PULSE(0 3.3 8n 3n 3n 484n 1u)
-Vph2 ph2 0 PULSE(0 3.3 508n 3n 3n 484n 1u)
-Vp1t p1t 0 PULSE(0 3.3 8n 3n 3n 484n 1u)
-Vp2t p2t 0 PULSE(0 3.3 5.508u 3n 3n 484n 1u)
-Vrst rst 0 PWL(0 3.3 5.0u 3.3 5.003u 0)
+.param vdd=3.3
+.options method=gear reltol=1e-4 rshunt=1e12
+
+* ---- DRIVERS ----
+* every phase, rst and en line: a 1 kohm source with 2 ns edges into two hv inverters (phase_gen's output stage)
+.subckt driver in out avdd vss
+XMn1 mid in vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMp1 mid in avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMn2 out mid vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMp2 out mid avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1
+.ends driver
+
+* ---- SUPPLIES ----
+* supplies, reference and bias ramp from 0 V: the circuit's DC solution is all nodes at 0 V
+VDDS avdds 0 PWL(0 0 50n {vdd})
+RDD avdds avdd 1
+VI1 avdd avdd1 0
+VREFS vrefs 0 PWL(0 0 50n 1.2)
+RREF vrefs vcm 10
+IBS avdd ibias PWL(0 0 50n 10u)
+
+* ---- PHASES ----
+* ph1, ph2, p1t free-running; en rises at 1 us, rst falls at 5 us, p2t from 5.5 us
+Vph1s ph1s 0 PULSE(0 {vdd} 8n 2n 2n 486n 1u)
+Rph1 ph1s ph1i 1k
+Xdph1 ph1i ph1 avdd 0 driver
+Vph2s ph2s 0 PULSE(0 {vdd} 508n 2n 2n 486n 1u)
+Rph2 ph2s ph2i 1k
+Xdph2 ph2i ph2 avdd 0 driver
+Vp1ts p1ts 0 PULSE(0 {vdd} 8n 2n 2n 486n 1u)
+Rp1t p1ts p1ti 1k
+Xdp1t p1ti p1t avdd 0 driver
+Vp2ts p2ts 0 PULSE(0 {vdd} 5.508u 2n 2n 486n 1u)
+Rp2t p2ts p2ti 1k
+Xdp2t p2ti p2t avdd 0 driver
+Vqcks qcks 0 PULSE(0 {vdd} 8n 2n 2n 486n 1u)
+Rqck qcks qcki 1k
+Xdqck qcki qclk avdd 0 driver
+Vrsts rsts 0 PWL(0 0 50n {vdd} 5u {vdd} 5.002u 0)
+Rrst rsts rsti 1k
+Xdrst rsti rst avdd 0 driver
+Vens ens 0 PWL(0 0 1u 0 1.002u {vdd})
+Ren ens eni 1k
+Xden eni en avdd 0 driver
+Xwph1 ph1 0 cparasitic c=40f
+Xwph2 ph2 0 cparasitic c=40f
+Xwp1t p1t 0 cparasitic c=40f
+Xwp2t p2t 0 cparasitic c=40f
+Xwqck qclk 0 cparasitic c=15f
+Xwrst rst 0 cparasitic c=30f
+Xwen en 0 cparasitic c=30f
+
+* ---- DAC MODEL ----
+* 32 units of 80 fF a side; bottom plates through 200 ohm: Vin in ph1, Vdac in ph2, changed in the gaps after p1t and
+* p2t open (bottom-plate sampling)
 VBP bp 0 PWL(0.0000u 1.2200 5.5000u 1.2200 5.5030u 1.2000 6.0000u 1.2000 6.0030u 1.2200 6.5000u 1.2200 6.5030u 1.2000 7.0000u 1.2000 7.0030u 1.2200 7.5000u 1.2200 7.5030u 1.2000 8.0000u 1.2000 8.0030u 1.2200 8.5000u 1.2200 8.5030u 1.2500 9.0000u 1.2500 9.0030u 1.2200 9.5000u 1.2200 9.5030u 1.2500 10.0000u 1.2500 10.0030u 1.2200)
 VBN bn 0 PWL(0.0000u 1.1800 5.5000u 1.1800 5.5030u 1.2000 6.0000u 1.2000 6.0030u 1.1800 6.5000u 1.1800 6.5030u 1.2000 7.0000u 1.2000 7.0030u 1.1800 7.5000u 1.1800 7.5030u 1.2000 8.0000u 1.2000 8.0030u 1.1800 8.5000u 1.1800 8.5030u 1.1500 9.0000u 1.1500 9.0030u 1.1800 9.5000u 1.1800 9.5030u 1.1500 10.0000u 1.1500 10.0030u 1.1800)
 RBP bp botp 200
 RBN bn botn 200
-XDP0 topp botp cap_cmim w=7.25u l=7.25u
-XDN0 topn botn cap_cmim w=7.25u l=7.25u
-XDP1 topp botp cap_cmim w=7.25u l=7.25u
-XDN1 topn botn cap_cmim w=7.25u l=7.25u
-XDP2 topp botp cap_cmim w=7.25u l=7.25u
-XDN2 topn botn cap_cmim w=7.25u l=7.25u
-XDP3 topp botp cap_cmim w=7.25u l=7.25u
-XDN3 topn botn cap_cmim w=7.25u l=7.25u
-XDP4 topp botp cap_cmim w=7.25u l=7.25u
-XDN4 topn botn cap_cmim w=7.25u l=7.25u
-XDP5 topp botp cap_cmim w=7.25u l=7.25u
-XDN5 topn botn cap_cmim w=7.25u l=7.25u
-XDP6 topp botp cap_cmim w=7.25u l=7.25u
-XDN6 topn botn cap_cmim w=7.25u l=7.25u
-XDP7 topp botp cap_cmim w=7.25u l=7.25u
-XDN7 topn botn cap_cmim w=7.25u l=7.25u
-XDP8 topp botp cap_cmim w=7.25u l=7.25u
-XDN8 topn botn cap_cmim w=7.25u l=7.25u
-XDP9 topp botp cap_cmim w=7.25u l=7.25u
-XDN9 topn botn cap_cmim w=7.25u l=7.25u
-XDP10 topp botp cap_cmim w=7.25u l=7.25u
-XDN10 topn botn cap_cmim w=7.25u l=7.25u
-XDP11 topp botp cap_cmim w=7.25u l=7.25u
-XDN11 topn botn cap_cmim w=7.25u l=7.25u
-XDP12 topp botp cap_cmim w=7.25u l=7.25u
-XDN12 topn botn cap_cmim w=7.25u l=7.25u
-XDP13 topp botp cap_cmim w=7.25u l=7.25u
-XDN13 topn botn cap_cmim w=7.25u l=7.25u
-XDP14 topp botp cap_cmim w=7.25u l=7.25u
-XDN14 topn botn cap_cmim w=7.25u l=7.25u
-XDP15 topp botp cap_cmim w=7.25u l=7.25u
-XDN15 topn botn cap_cmim w=7.25u l=7.25u
-XDP16 topp botp cap_cmim w=7.25u l=7.25u
-XDN16 topn botn cap_cmim w=7.25u l=7.25u
-XDP17 topp botp cap_cmim w=7.25u l=7.25u
-XDN17 topn botn cap_cmim w=7.25u l=7.25u
-XDP18 topp botp cap_cmim w=7.25u l=7.25u
-XDN18 topn botn cap_cmim w=7.25u l=7.25u
-XDP19 topp botp cap_cmim w=7.25u l=7.25u
-XDN19 topn botn cap_cmim w=7.25u l=7.25u
-XDP20 topp botp cap_cmim w=7.25u l=7.25u
-XDN20 topn botn cap_cmim w=7.25u l=7.25u
-XDP21 topp botp cap_cmim w=7.25u l=7.25u
-XDN21 topn botn cap_cmim w=7.25u l=7.25u
-XDP22 topp botp cap_cmim w=7.25u l=7.25u
-XDN22 topn botn cap_cmim w=7.25u l=7.25u
-XDP23 topp botp cap_cmim w=7.25u l=7.25u
-XDN23 topn botn cap_cmim w=7.25u l=7.25u
-XDP24 topp botp cap_cmim w=7.25u l=7.25u
-XDN24 topn botn cap_cmim w=7.25u l=7.25u
-XDP25 topp botp cap_cmim w=7.25u l=7.25u
-XDN25 topn botn cap_cmim w=7.25u l=7.25u
-XDP26 topp botp cap_cmim w=7.25u l=7.25u
-XDN26 topn botn cap_cmim w=7.25u l=7.25u
-XDP27 topp botp cap_cmim w=7.25u l=7.25u
-XDN27 topn botn cap_cmim w=7.25u l=7.25u
-XDP28 topp botp cap_cmim w=7.25u l=7.25u
-XDN28 topn botn cap_cmim w=7.25u l=7.25u
-XDP29 topp botp cap_cmim w=7.25u l=7.25u
-XDN29 topn botn cap_cmim w=7.25u l=7.25u
-XDP30 topp botp cap_cmim w=7.25u l=7.25u
-XDN30 topn botn cap_cmim w=7.25u l=7.25u
-XDP31 topp botp cap_cmim w=7.25u l=7.25u
-XDN31 topn botn cap_cmim w=7.25u l=7.25u
-XI topp topn outp outn vcm ib1 en ph1 ph2 p1t p2t rst avdd 0 int1
-* converter load on y1: int2 sampling cap ~0.2 pF in ph1, quantizer input ~20 fF, wire ~50 fF
-XLSp sp 0 cap_cmim w=11.5u l=11.5u
-XLSn sn 0 cap_cmim w=11.5u l=11.5u
-SLp outp sp ph1 0 swm
-SLn outn sn ph1 0 swm
-.model swm sw vt=1.65 vh=0.1 ron=500 roff=1e12
-XWp outp 0 cparasitic c=70f
-XWn outn 0 cparasitic c=70f
-* 1e12 ohm DC paths for the CMFB refresh-cap plates, which float at t=0 (both phases low); negligible over 10.5 us
-RI1 xi.xota.sap vcm 1e12
-RI2 xi.xota.sbp vcm 1e12
-RI3 xi.xota.san vcm 1e12
-RI4 xi.xota.sbn vcm 1e12
-RI5 xi.xota.tap vcm 1e12
-RI6 xi.xota.tbp vcm 1e12
-RI7 xi.xota.tan vcm 1e12
-RI8 xi.xota.tbn vcm 1e12
+XDP topp botp cap_cmim w=7.25u l=7.25u m=32
+XDN topn botn cap_cmim w=7.25u l=7.25u m=32
+Xwtp topp 0 cparasitic c=40f
+Xwtn topn 0 cparasitic c=40f
+
+* ---- INTEGRATORS ----
+* int1 loaded as in the converter: int2 (same phases and rst), the quantizer and the wires
+XB ibias ib1 ib2 en avdd 0 bias
+XI topp topn outp outn vcm ib1 en ph1 ph2 p1t p2t rst avdd1 0 int1
+XI2 outp outn y2p y2n vcm ib2 en ph1 ph2 rst avdd 0 int2
+XQ outp outn y2p y2n qclk q avdd 0 quantizer
+Xwy1p outp 0 cparasitic c=25f
+Xwy1n outn 0 cparasitic c=25f
+Xwy2p y2p 0 cparasitic c=15f
+Xwy2n y2n 0 cparasitic c=15f
+Xwq q 0 cparasitic c=30f
+
 .control
 set num_threads=1
+set noinit
 tran 1n 10.5u
 let ocm=(v(outp)+v(outn))/2
+let cmerr=ocm-v(vcm)
 meas tran ocmf find ocm at=4.99u
-* settle_us: CM sampled just before every phase end (0.49/0.99 us of each cycle, after the switching edges);
-* settled = this and all later samples within 1 mV of the final sample (4.99 us); time counted from en rising.
-let tset=4.99e-6
-let k=8
-while k >= 2
-  let ts=0.49e-6+k*0.5e-6
-  meas tran cmk find ocm at=$&ts
-  if abs(cmk-ocmf) > 1e-3
+* settle_us: CM at the end of every phase after en, within 10 mV of vcm from then on to 4.99 us; 999 if never
+let tset=1
+let k=7
+while k >= 0
+  let ts=1.49e-6+k*0.5e-6
+  meas tran cmk find cmerr at=$&ts
+  if abs(cmk) > 10e-3
     break
   end
   let tset=ts
   let k=k-1
 end
-let settle_us=(tset-1.006e-6)*1e6
+let settle_us=999
+if tset < 1
+  let settle_us=(tset-1.001e-6)*1e6
+end
 echo "settle_us = $&settle_us"
 echo "ocm_v = $&ocmf"
-meas tran idd avg i(VDD) from=4u to=4.9u
+meas tran idd avg i(VI1) from=4u to=4.9u
 let idd_ua=-idd*1e6
 echo "idd_ua = $&idd_ua"
 let y1=v(outp)-v(outn)

@@ -1,7 +1,3 @@
-# rouse-zoom: build and run.
-#   make        builds the controller for the benches and converts +0.1 V once at typical (after the start-up
-#               calibration), printing the code
-#   make test   runs all that CI runs: the controller's smoke bench, then signoff run on every configuration
 SHELL   := /bin/bash
 PYTHON  ?= python3
 BUILD   := build
@@ -9,7 +5,7 @@ export TMPDIR := /tmp
 
 CTRL_SRC := rtl/zoom_ctrl.sv sim/zoom_ctrl_cosim.sv
 
-.PHONY: all ctrl one plots test ctrl-smoke signoff clean
+.PHONY: all ctrl one accuracy plots test ctrl-smoke signoff clean
 
 all: one
 
@@ -19,10 +15,22 @@ $(BUILD)/ctrl: $(CTRL_SRC)
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $(CTRL_SRC)
 
-# one +0.1 V conversion at typical on transistors
+# one +0.1 V conversion at typical on transistors, after the start-up calibration
 one: ctrl
+	@mkdir -p $(BUILD)
 	signoff sim signoff/zoom.toml one --corner typ | tee $(BUILD)/one.log
-	@grep -E '^one typ:' $(BUILD)/one.log >/dev/null || { echo "make: the conversion printed no figures"; exit 1; }
+	@sed -nE 's/^one typ:.*(code_conv1=-?[0-9]+).*/\1/p' $(BUILD)/one.log | grep . || { echo "make: the conversion printed no code"; exit 1; }
+
+# the same conversion at the benches' settings and at gear, reltol 1e-4, trtol 1, side by side (the reference takes
+# hours); both codes and their difference in LSB
+accuracy: ctrl
+	@mkdir -p $(BUILD)
+	signoff sim signoff/zoom.toml one one_ref --corner typ -j 2 | tee $(BUILD)/accuracy.log
+	@a=$$(sed -nE 's/^one typ:.*code_conv1=(-?[0-9]+).*/\1/p' $(BUILD)/accuracy.log); \
+	 b=$$(sed -nE 's/^one_ref typ:.*code_conv1=(-?[0-9]+).*/\1/p' $(BUILD)/accuracy.log); \
+	 [ -n "$$a" ] && [ -n "$$b" ] || { echo "make: a conversion printed no code"; exit 1; }; \
+	 echo "code at the benches' settings: $$a"; echo "code at reltol 1e-4, trtol 1: $$b"; \
+	 echo "difference: $$((a - b)) LSB"
 
 # the datasheet's waveform plots: the first 30 us at typical on transistors (about an hour), then doc/plots.py
 plots: ctrl

@@ -1,18 +1,23 @@
 rouse-zoom conv: start-up calibration, +0.1 V clean, +0.1 V with supply ripple, whole converter on transistors
-* Conversions 0 and 1 calibrate (pins disconnected), 2 converts +0.1 V, 3 converts +0.1 V while AVDD carries a
-* 20 mVpp, 100 kHz square ripple with 5 ns edges, its edges at sampling instants (falling clock edges).
-* benches/conv_post.py reads the codes from conversions.txt and the applied inputs printed here.
+* Conversion 0 calibrates (pins disconnected), 1 converts +0.1 V, 2 converts +0.1 V while AVDD carries a 20 mVpp,
+* 100 kHz square ripple with 5 ns edges, its edges at sampling instants (falling clock edges). benches/conv_post.py
+* reads the codes from conversions.txt and the run counts and applied inputs from this log.
 .include benches/inc/converter.inc
 .model zoom_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl"])
 .param vin=0.1 vcmi=0.6
-Vrip avdd_s avdd_a pulse(0 0.02 487.5u 5n 5n 4.995u 10u)
+Vrip avdd_s avdd_a pulse(0 0.02 327.5u 5n 5n 4.995u 10u)
 Vinp inp_s 0 {vcmi+vin/2}
 Vinn inn_s 0 {vcmi-vin/2}
 .control
 set num_threads=1
-save i(vavdd) v(avdd_s) v(inp_s) v(inn_s) v(xadc.y1p) v(xadc.y1n) v(xadc.y2p) v(xadc.y2n)
-tran 50n 647u uic
-* design review R4: output common mode of both integrators at the end of the first fine cycle of the calibration
+* xtrtol 10: ngspice's 1 for decks with 'A' devices doubles the cost; at 15 the conv deck stopped at 21.0 us
+* (design note on whole-converter simulation time)
+set xtrtol=10
+save v(inp_s) v(inn_s) v(xadc.y1p) v(xadc.y1n) v(xadc.y2p) v(xadc.y2n)
+tran 50n 487u uic
+rusage everything
+* CALIBRATION COMMON MODE
+* design review R4: both integrators' output common mode at the end of the calibration's first fine cycle
 meas tran y1p_cal find v(xadc.y1p) at=14.99u
 meas tran y1n_cal find v(xadc.y1n) at=14.99u
 meas tran y2p_cal find v(xadc.y2p) at=14.99u
@@ -21,9 +26,11 @@ let y1_cm_cal = (y1p_cal + y1n_cal) / 2
 let y2_cm_cal = (y2p_cal + y2n_cal) / 2
 echo "y1_cm_cal_v = $&y1_cm_cal"
 echo "y2_cm_cal_v = $&y2_cm_cal"
-meas tran vin_conv2 find v(inp_s,inn_s) at=400u
-meas tran vin_conv3 find v(inp_s,inn_s) at=560u
+* INPUTS
+let vin_d = v(inp_s) - v(inn_s)
+meas tran vin_conv1 find vin_d at=240u
+meas tran vin_conv2 find vin_d at=400u
+echo "vin_conv1 = $&vin_conv1"
 echo "vin_conv2 = $&vin_conv2"
-echo "vin_conv3 = $&vin_conv3"
 .endc
 .end

@@ -7,9 +7,14 @@ Vinp inp_s 0 {vcmi+vin/2}
 Vinn inn_s 0 {vcmi-vin/2}
 .control
 set num_threads=1
+* xtrtol 10: ngspice's 1 for decks with 'A' devices doubles the cost; at 15 the conv deck stopped at 21.0 us
+* (design note on whole-converter simulation time)
+set xtrtol=10
 save v(inp_s) v(inn_s)
-tran 50n 487u uic
-meas tran vin_conv2 find v(inp_s,inn_s) at=400u
-echo "vin_conv2 = $&vin_conv2"
+tran 50n 327u uic
+rusage everything
+let vin_d = v(inp_s) - v(inn_s)
+meas tran vin_conv1 find vin_d at=240u
+echo "vin_conv1 = $&vin_conv1"
 .endc
 .end

@@ -162,7 +162,7 @@ CARp afn arp 1f
 CARn afp arn 1f
 RARp arp ay1p 1e9
 RARn arn ay1n 1e9
-.nodeset v(ay1p)=1.2 v(ay1n)=1.2 v(afp)=1.2 v(afn)=1.2 v(agp)=1.2 v(agn)=1.2 v(xao.cmfb)=1.2
+.nodeset v(arp)=1.2 v(arn)=1.2 v(ay1p)=1.2 v(ay1n)=1.2 v(afp)=1.2 v(afn)=1.2 v(agp)=1.2 v(agn)=1.2 v(xao.cmfb)=1.2
 
 .control
 set num_threads=1
@@ -175,6 +175,7 @@ let out_cm_v = 999
 let x1_v = 999
 meas tran out_cm_v find tocm at=2.95u
 meas tran x1_v find tx1 at=2.95u
+let iota1 = 999e-6
 meas tran iota1 avg i(VI1) from=2u to=3u
 let ota1_ua = iota1*1e6
 set out_cm = "$&out_cm_v"
@@ -215,6 +216,9 @@ foreach cfg 0 1 2
     alter VAp2ts dc = 0
     alter VArsts dc = $&vddc
   end
+  * a failed op makes no plot: sig then stays -1 in the empty plot made here
+  setplot new
+  let sig = -1
   op
   * the phase lines tell this configuration's solution from a stale one
   let sig = (v(aph2) gt vddc/2) + 2*(v(aph1) gt vddc/2) + 4*(v(arst) gt vddc/2)

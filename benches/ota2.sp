@@ -23,9 +23,11 @@ VREFS vrefs 0 PWL(0 0 50n 1.2)
 RREF vrefs vcm 10
 IBS avdd ibias PWL(0 0 50n 10u)
 Rib1 ib1 avdd 100k
-VY1 y1s 0 PWL(0 0 50n 1.2)
+* y1 split by 1 mV: at exactly 0 the quantizer's latch sits balanced and Newton stopped (fs, 3.0 V, -40 C)
+VY1 y1s 0 PWL(0 0 50n 1.2005)
+VY1n y1sn 0 PWL(0 0 50n 1.1995)
 RY1p y1s y1p 1k
-RY1n y1s y1n 1k
+RY1n y1sn y1n 1k
 
 * ---- TRANSIENT: PHASES ----
 Vph1s ph1s 0 PULSE(0 {vdd} 8n 2n 2n 486n 1u)
@@ -129,7 +131,7 @@ CARp afn ascp 1f
 CARn afp ascn 1f
 RARp ascp ay2p 1e9
 RARn ascn ay2n 1e9
-.nodeset v(ay2p)=1.2 v(ay2n)=1.2 v(afp)=1.2 v(afn)=1.2 v(agp)=1.2 v(agn)=1.2 v(xao.cmfb)=1.2
+.nodeset v(ascp)=1.2 v(ascn)=1.2 v(ay2p)=1.2 v(ay2n)=1.2 v(afp)=1.2 v(afn)=1.2 v(agp)=1.2 v(agn)=1.2 v(xao.cmfb)=1.2
 
 .control
 set num_threads=1
@@ -142,6 +144,7 @@ let out_cm_v = 999
 let x1_v = 999
 meas tran out_cm_v find tocm at=2.95u
 meas tran x1_v find tx1 at=2.95u
+let iota2 = 999e-6
 meas tran iota2 avg i(VI2) from=2u to=3u
 let ota2_ua = iota2*1e6
 set out_cm = "$&out_cm_v"
@@ -176,6 +179,9 @@ foreach cfg 0 1 2
     alter VAph2s dc = 0
     alter VArsts dc = $&vddc
   end
+  * a failed op makes no plot: sig then stays -1 in the empty plot made here
+  setplot new
+  let sig = -1
   op
   * the phase lines tell this configuration's solution from a stale one
   let sig = (v(aph2) gt vddc/2) + 2*(v(aph1) gt vddc/2) + 4*(v(arst) gt vddc/2)

@@ -1,17 +1,50 @@
 rouse-zoom sar_offset: coarse latch offset with kit mismatch, inputs on the floating DAC top plates (design review R6)
-* cdac (cell) samples INP - INN = d (common mode 0.6 V, 1 kohm sources) with its top plates at VREF through int1's
-* top-plate switches (int1 cell, en low: OTA off, p2t low). All sources ramp up from 0 in 50 ns (a trivial
-* operating point at t = 0), p1t and p1b high. p1t falls at 150 ns, p1b at 157 ns, p2b rises at 170 ns with both
-* codes 16 (differential DAC 0 V), so the top plates float at about -d (less the parasitic attenuation).
-* sar_latch (cell) on the plates as in zoom_adc.spice (latch inp = topn, inn = topp) fires sclk at 350 ns (180 ns
-* after p2b); its kickback acts on the floating plates. Control edges 3 ns, 1 kohm. q is read at 430 ns.
-* One run of 440 ns per d; d is found by 8 halvings of -30..+30 mV (bracket 0.23 mV; the same sample's mismatch
-* in every run). vos_mv = latch input (v(topn) - v(topp), 5 ns before sclk rises) at the threshold: the mean of
-* the two bracketing runs. 999 if the threshold is not inside -30..+30 mV (a bracket end never moved).
-.options method=gear reltol=1e-4
+* The cdac samples INP - INN = d with its top plates at VREF, moves its bottom plates to code 16 and floats the plates
+* at about -d; sar_latch then fires on them (kickback included) and q is read. d is found by 7 halvings of 20 mV
+* either side of -37.33 mV, where the cdac's half-unit shift puts the threshold (bracket 0.31 mV, the same sample in
+* every run); vos_mv is the latch input 5 ns before sclk rises at the threshold,
+* the mean of the two bracketing runs, 999 if a bracket end never moved or a run's phases went wrong.
+* KLU: with Sparse, factoring the matrix (the cdac on its two top plates) took most of the run time.
+* rshunt: a 1 Tohm path from every node lets the operating point at t = 0 solve (capacitor-only nodes such as
+* xint1.xota.san); without it each run starts from ngspice's fall-back.
+.options method=gear reltol=1e-4 klu rshunt=1e12
+
+* SUPPLIES
 Vavdd avdd 0 PWL(0 0 50n {vdd})
-VL lo 0 0
-VH hi 0 PWL(0 0 50n {vdd})
+Vdvdd dvdd 0 PWL(0 0 50n {dvdd})
+IBS avdd ibias PWL(0 0 50n 10u)
+* IBIAS pin: pad and wire, about 1 pF (estimate). Without it the bare ibias node, fed only by the ideal source,
+* stalled 3 of about 450 KLU runs ("timestep too small" at power-up or at a latch decision, node ibias).
+Xw_ibias ibias 0 cparasitic c=1p
+
+* CLOCK, MODE AND CONTROL BITS
+* a short first clock pulse at 60 ns, once the supplies are up, catches smp; the high half from 0.6 us samples,
+* the bottom plates go to the DAC from 1.1 us, sar is caught from 1.6 us and sclk fires at 2.1 us
+Vclk clks 0 PWL(0 0 60n 0 62n {dvdd} 100n {dvdd} 102n 0 600n 0 602n {dvdd} 1100n {dvdd} 1102n 0 1600n 0 1602n {dvdd} 2100n {dvdd} 2102n 0)
+Rclk clks clkd 1k
+Vm0 m0s 0 PWL(0 0 50n {dvdd} 0.61u {dvdd} 0.612u 0)
+Rm0 m0s m0d 1k
+Vm1 m1d 0 0
+Vm2 m2s 0 PWL(0 0 1.61u 0 1.612u {dvdd})
+Rm2 m2s m2d 1k
+Vhi his 0 PWL(0 0 50n {dvdd})
+Rhi his hid 1k
+Xlclki clkd_i clkd dvdd 0 sg13g2_inv_1
+Xlclk clkd clkd_i clk_h avdd 0 ls_up
+Xlm0i m0d_i m0d dvdd 0 sg13g2_inv_1
+Xlm0 m0d m0d_i m0_h avdd 0 ls_up
+Xlm1i m1d_i m1d dvdd 0 sg13g2_inv_1
+Xlm1 m1d m1d_i m1_h avdd 0 ls_up
+Xlm2i m2d_i m2d dvdd 0 sg13g2_inv_1
+Xlm2 m2d m2d_i m2_h avdd 0 ls_up
+Xlhii hid_i hid dvdd 0 sg13g2_inv_1
+Xlhi hid hid_i hi avdd 0 ls_up
+
+* PHASES
+Xpg clk_h m0_h m1_h m2_h ph1 ph2 p1t p1b p2t p2b sclk qclk avdd 0 phase_gen
+
+* INPUT STAGE
+* int1 with its OTA off (en low) and in reset: only its top-plate switches act on the plates
 Vref vrefs 0 PWL(0 0 50n 1.2)
 Rref vrefs vref 10
 Cref vref 0 1n
@@ -19,48 +52,71 @@ Vinp inps 0 PWL(0 0 50n 0.6)
 Vinn inns 0 PWL(0 0 50n 0.6)
 Rinp inps inp 1k
 Rinn inns inn 1k
-Vp1t p1ts 0 PWL(0 0 50n {vdd} 150n {vdd} 153n 0)
-Rp1t p1ts p1t 1k
-Vp1b p1bs 0 PWL(0 0 50n {vdd} 157n {vdd} 160n 0)
-Rp1b p1bs p1b 1k
-Vp2b p2bs 0 PWL(0 0 170n 0 173n {vdd})
-Rp2b p2bs p2b 1k
-Vsclk sclks 0 PWL(0 0 350n 0 353n {vdd})
-Rsclk sclks sclk 1k
-IBS avdd ibias PWL(0 0 50n 10u)
-Xbias ibias ib1 ib2 lo avdd 0 bias
-Xdac inp inn vref topp topn p1b p2b hi lo lo lo lo lo hi lo lo lo lo lo lo lo avdd 0 cdac
-Xint1 topp topn y1p y1n vref ib1 lo lo lo p1t lo lo avdd 0 int1
+Xdac inp inn vref topp topn p1b p2b hi 0 0 0 0 0 hi 0 0 0 0 0 0 0 avdd 0 cdac
+Xbias ibias ib1 ib2 0 avdd 0 bias
+XMib2 ib2 ib2 avdd avdd sg13_hv_pmos w=20u l=2u ng=2      $ ota2's bias diode, the load of ib2
+Xint1 topp topn y1p y1n vref ib1 0 ph1 ph2 p1t p2t hi avdd 0 int1
+
+* DEVICE UNDER TEST
 Xsar topn topp sclk q avdd 0 sar_latch
+Xdsar q q_d dvdd 0 ls_down
+
+* WIRE LOADS
 Xw_topp topp 0 cparasitic c=40f
 Xw_topn topn 0 cparasitic c=40f
 Xw_q q 0 cparasitic c=15f
+Xw_ib1 ib1 0 cparasitic c=20f
+Xw_ib2 ib2 0 cparasitic c=20f
+Xw_ph1 ph1 0 cparasitic c=40f
+Xw_ph2 ph2 0 cparasitic c=40f
 Xw_p1t p1t 0 cparasitic c=40f
+Xw_p2t p2t 0 cparasitic c=40f
 Xw_p1b p1b 0 cparasitic c=60f
 Xw_p2b p2b 0 cparasitic c=60f
 Xw_sclk sclk 0 cparasitic c=15f
+Xw_qclk qclk 0 cparasitic c=15f
+Xw_clk clk_h 0 cparasitic c=15f
+
 .control
 set num_threads=1
+save v(avdd) v(q) v(sclk) v(topp) v(topn)
 * set variables are global; vectors made by let live in the plot current at the time (each tran makes a new one)
-set dl = "-0.03"
-set dh = "0.03"
+set dl = "-0.05738"
+set dh = "-0.01738"
 set vtl = "0"
 set vth = "0"
 set movl = "0"
 set movh = "0"
-foreach n 1 2 3 4 5 6 7 8
+set broken = "0"
+foreach n 1 2 3 4 5 6 7
   let dm=($dl+$dh)/2
   set dv = "$&dm"
   let vp=0.6+($dv)/2
   let vn=0.6-($dv)/2
   alter @Vinp[pwl] = [ 0 0 50n $&vp ]
   alter @Vinn[pwl] = [ 0 0 50n $&vn ]
-  tran 1n 440n
-  meas tran vav find v(avdd) at=430n
-  meas tran qv find v(q) at=430n
+  tran 10n 2.2u
+  let vav=-1
+  let tsc=-1
+  let qv=-1
+  meas tran vav find v(avdd) at=1u
+  let vh=vav/2
+  meas tran tsc when v(sclk)=$&vh rise=1 td=2u
+  meas tran qv find v(q) at=2.19u
+  if tsc < 2.05e-6
+    set broken = "1"
+  end
+  if tsc > 2.15e-6
+    set broken = "1"
+  end
+  if qv < -0.5
+    set broken = "1"
+  end
+  let tvt=tsc-5e-9
   let vtd=v(topn)-v(topp)
-  meas tran vt find vtd at=345n
-  let qb=qv gt vav/2
+  let vt=999
+  meas tran vt find vtd at=$&tvt
+  let qb=qv gt vh
   let dmv=($dv)*1000
   echo "d_mv $&dmv q $&qb vtop $&vt"
   if qb = 1
@@ -80,6 +136,10 @@ end
 if $movh = 0
   let vos_mv=999
 end
+if $broken = 1
+  let vos_mv=999
+end
 echo "vos_mv = $&vos_mv"
+rusage everything
 .endc
 .end

@@ -1,126 +1,117 @@
-* phase_gen: two-phase non-overlapping clocks and the switch phases of the DAC and top plates.
-* Ports (all AVDD logic): clk = 1 MHz clock (after ls_up; high = H1); m0 = smp, m1 = xfer, m2 = sar mode bits
-* (set by the controller just after each rising edge); ph1, ph2 = non-overlapping phases in H1, H2;
-* p1t = ph1 & s; p1b = ph1 delayed & s (falls 5-10 ns after p1t); p2t = ph2 & x; p2b = ph2 delayed | not s;
-* sclk = ph2 & r; qclk = ph1. s, x, r = mode bits of this cycle, used in H2 of this cycle and H1 of the next.
-* No static current (CMOS gates only).
 .subckt phase_gen clk m0 m1 m2 ph1 ph2 p1t p1b p2t p2b sclk qclk avdd vss
-* clock complement
-XM1 clkb clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ clk complement for the ph1 NOR
-XM2 clkb clk avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ clk complement for the ph1 NOR
-* non-overlap core: ph1 may rise only after ph2dd is low, ph2 only after ph1dd is low
-XM3 r1 clkb vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nor clkb,ph2dd: parallel nmos
-XM4 r1 ph2dd vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nor clkb,ph2dd: parallel nmos
-XM5 x_r1 clkb avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ nor clkb,ph2dd: series pmos 4x
-XM6 r1 ph2dd x_r1 avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ nor clkb,ph2dd: series pmos 4x
-XM7 r2 clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nor clk,ph1dd: parallel nmos
-XM8 r2 ph1dd vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nor clk,ph1dd: parallel nmos
-XM9 x_r2 clk avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ nor clk,ph1dd: series pmos 4x
-XM10 r2 ph1dd x_r2 avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ nor clk,ph1dd: series pmos 4x
-* ph1 side: buffer, then delay line; ph1d (5-10 ns late) makes p1b, ph1dd closes the gap
-XM11 ph1b r1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ buffer of r1
-XM12 ph1b r1 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ buffer of r1
-XM13 ph1 ph1b vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ph1: drives 3 latches and two NAND inputs
-XM14 ph1 ph1b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ ph1: drives 3 latches and two NAND inputs
-XM15 qclk ph1b vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ qclk = ph1, separate driver for the quantizer wire
-XM16 qclk ph1b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ qclk = ph1, separate driver for the quantizer wire
-XM17 d1a ph1 vss vss sg13_hv_nmos w=0.5u l=3.0u ng=1  $ delay stage: long L sets the p1b lag
-XM18 d1a ph1 avdd avdd sg13_hv_pmos w=0.5u l=3.0u ng=1  $ delay stage: long L sets the p1b lag
-XM19 d1b d1a vss vss sg13_hv_nmos w=0.5u l=3.0u ng=1  $ delay stage
-XM20 d1b d1a avdd avdd sg13_hv_pmos w=0.5u l=3.0u ng=1  $ delay stage
-XM21 d1c d1b vss vss sg13_hv_nmos w=0.5u l=3.0u ng=1  $ delay stage
-XM22 d1c d1b avdd avdd sg13_hv_pmos w=0.5u l=3.0u ng=1  $ delay stage
-XM23 ph1d d1c vss vss sg13_hv_nmos w=0.5u l=3.0u ng=1  $ delay stage: ph1d = ph1 late
-XM24 ph1d d1c avdd avdd sg13_hv_pmos w=0.5u l=3.0u ng=1  $ delay stage: ph1d = ph1 late
-XM25 d1e ph1d vss vss sg13_hv_nmos w=0.5u l=2.0u ng=1  $ extra gap after p1b falls
-XM26 d1e ph1d avdd avdd sg13_hv_pmos w=0.5u l=2.0u ng=1  $ extra gap after p1b falls
-XM27 ph1dd d1e vss vss sg13_hv_nmos w=0.5u l=2.0u ng=1  $ extra gap after p1b falls
-XM28 ph1dd d1e avdd avdd sg13_hv_pmos w=0.5u l=2.0u ng=1  $ extra gap after p1b falls
-* ph2 side: same scheme; ph2d (a few ns late) makes p2b
-XM29 ph2b r2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ buffer of r2
-XM30 ph2b r2 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ buffer of r2
-XM31 ph2 ph2b vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ph2: drives two NAND inputs
-XM32 ph2 ph2b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ ph2: drives two NAND inputs
-XM33 d2a ph2 vss vss sg13_hv_nmos w=0.5u l=3.0u ng=1  $ delay stage: p2b lags p2t
-XM34 d2a ph2 avdd avdd sg13_hv_pmos w=0.5u l=3.0u ng=1  $ delay stage: p2b lags p2t
-XM35 d2b d2a vss vss sg13_hv_nmos w=0.5u l=3.0u ng=1  $ delay stage
-XM36 d2b d2a avdd avdd sg13_hv_pmos w=0.5u l=3.0u ng=1  $ delay stage
-XM37 ph2db d2b vss vss sg13_hv_nmos w=0.5u l=3.0u ng=1  $ delay stage
-XM38 ph2db d2b avdd avdd sg13_hv_pmos w=0.5u l=3.0u ng=1  $ delay stage
-XM39 ph2d ph2db vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ ph2d = ph2 late; clocks the s latch
-XM40 ph2d ph2db avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ ph2d = ph2 late; clocks the s latch
-XM41 d2c ph2d vss vss sg13_hv_nmos w=0.5u l=2.0u ng=1  $ extra gap after p2b falls
-XM42 d2c ph2d avdd avdd sg13_hv_pmos w=0.5u l=2.0u ng=1  $ extra gap after p2b falls
-XM43 ph2dd d2c vss vss sg13_hv_nmos w=0.5u l=2.0u ng=1  $ extra gap after p2b falls
-XM44 ph2dd d2c avdd avdd sg13_hv_pmos w=0.5u l=2.0u ng=1  $ extra gap after p2b falls
-* mode retiming: m0..m2 change just after the rising edge and are caught by latches open while ph1 is high
-* (ph2 is low then, so x and r never change while p2t/sclk can be high); s1 passes to s while ph2d is high
-* (ph1, ph1d and p1b are low then, and ph2d masks the change in p2b). The two latch clocks never overlap.
+* CLOCK COMPLEMENT
+XM1 clkb clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ minimum inverter
+XM2 clkb clk avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ 2x for pmos mobility
+* DELAY LINE
+* two taps, c1 = clk late by D and c2 = c1 late by D; every phase is decoded from clk, c1 and c2, so the gaps are D
+* by construction and no edge waits on a feedback loop
+XM3 d1 clk vss vss sg13_hv_nmos w=0.5u l=2u ng=1  $ slow stage: long L limits the ramp current
+XM4 d1 clk avdd avdd sg13_hv_pmos w=1.5u l=2u ng=1  $ slow stage: pmos 3x for equal edges
+XC1 d1 vss cap_cmim w=10.5u l=10.5u  $ 167 fF: sets D, >= 5 ns at ff, 105 C
+XM5 c1 d1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ squares the ramp: c1 = clk late
+XM6 c1 d1 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ squares the ramp
+XM7 c1b c1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ complement of c1
+XM8 c1b c1 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ complement of c1
+XM9 d2 c1 vss vss sg13_hv_nmos w=0.5u l=2u ng=1  $ second slow stage, as the first
+XM10 d2 c1 avdd avdd sg13_hv_pmos w=1.5u l=2u ng=1  $ second slow stage
+XC2 d2 vss cap_cmim w=10.5u l=10.5u  $ 167 fF, as XC1
+XM11 c2 d2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ c2 = c1 late
+XM12 c2 d2 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ c2 = c1 late
+XM13 c2b c2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ complement of c2
+XM14 c2b c2 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ complement of c2
+* FREE-RUNNING PHASES
+* ph1 = clk & c1 (high half, from D after the rising edge); ph2 = not clk & not c1 (low half, from D after the fall)
+XM15 ph1 clkb vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ph1 = nor(clkb, c1b)
+XM16 ph1 c1b vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ph1 = nor(clkb, c1b)
+XM17 x_ph1 c1b avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ series pmos, 8u: 40 fF wire, the CMFB switches, latches
+XM18 ph1 clkb x_ph1 avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ series pmos
+XM19 qclk clkb vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ qclk = ph1, own gate for the quantizer wire
+XM20 qclk c1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ qclk = nor(clkb, c1b)
+XM21 x_qclk c1b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ series pmos
+XM22 qclk clkb x_qclk avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ series pmos
+XM23 ph1b ph1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ complement for the latch gates
+XM24 ph1b ph1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ complement for the latch gates
+XM25 ph2 clk vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ph2 = nor(clk, c1)
+XM26 ph2 c1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ph2 = nor(clk, c1)
+XM27 x_ph2 c1 avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ series pmos, as ph1
+XM28 ph2 clk x_ph2 avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ series pmos
+* MODE RETIMING
+* m0..m2 change just after the rising edge and pass latches open while ph1 is high; x and r then hold through the
+* low half. s1 passes to s while l2 = not clk & not c2 is high (from 2D after the fall to the rising edge): p1t and
+* p1b are off then and p2b is held high, and the latch is shut D before p1t can open.
+XM29 l2 clk vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ l2 = nor(clk, c2): clock of latch s
+XM30 l2 c2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ l2 = nor(clk, c2)
+XM31 x_l2 c2 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ series pmos
+XM32 l2 clk x_l2 avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ series pmos
+XM33 l2b l2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ complement for the s latch gates
+XM34 l2b l2 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ complement for the s latch gates
 * latch s1: smp bit, first stage
-XM45 m0 ph1 l_s1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input tg, transparent while ph1 high
-XM46 m0 ph1b l_s1 avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input tg, transparent while ph1 high
-XM47 s1b l_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter
-XM48 s1b l_s1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
-XM49 s1 s1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ second inverter gives q and the hold loop
-XM50 s1 s1b avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ second inverter gives q and the hold loop
-XM51 s1 ph1b l_s1 vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ feedback tg, closes the loop while ph1 low
-XM52 s1 ph1 l_s1 avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ feedback tg, closes the loop while ph1 low
-* latch x: xfer bit, valid from ph1 fall to next ph1 rise
-XM53 m1 ph1 l_x vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input tg, transparent while ph1 high
-XM54 m1 ph1b l_x avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input tg, transparent while ph1 high
-XM55 xb l_x vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter
-XM56 xb l_x avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
-XM57 x xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ second inverter gives q and the hold loop
-XM58 x xb avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ second inverter gives q and the hold loop
-XM59 x ph1b l_x vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ feedback tg, closes the loop while ph1 low
-XM60 x ph1 l_x avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ feedback tg, closes the loop while ph1 low
-* latch r: sar bit, valid from ph1 fall to next ph1 rise
-XM61 m2 ph1 l_r vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input tg, transparent while ph1 high
-XM62 m2 ph1b l_r avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input tg, transparent while ph1 high
-XM63 rb l_r vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter
-XM64 rb l_r avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
-XM65 r rb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ second inverter gives q and the hold loop
-XM66 r rb avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ second inverter gives q and the hold loop
-XM67 r ph1b l_r vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ feedback tg, closes the loop while ph1 low
-XM68 r ph1 l_r avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ feedback tg, closes the loop while ph1 low
-* latch s: smp bit, valid from ph2d rise to next ph2d rise
-XM69 s1 ph2d l_s vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input tg, transparent while ph2d high
-XM70 s1 ph2db l_s avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input tg, transparent while ph2d high
-XM71 sb l_s vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter
-XM72 sb l_s avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
-XM73 s sb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ second inverter gives q and the hold loop
-XM74 s sb avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ second inverter gives q and the hold loop
-XM75 s ph2db l_s vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ feedback tg, closes the loop while ph2d low
-XM76 s ph2d l_s avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ feedback tg, closes the loop while ph2d low
-* outputs: AND = NAND + inverter; output inverters sized for ~100 fF
-XM77 p1tn ph1 x_p1tn vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nand ph1,s: series nmos 2x
-XM78 x_p1tn s vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nand ph1,s: series nmos 2x
-XM79 p1tn ph1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ nand ph1,s: parallel pmos
-XM80 p1tn s avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ nand ph1,s: parallel pmos
-XM81 p1t p1tn vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p1t = ph1 & s
-XM82 p1t p1tn avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ p1t = ph1 & s
-XM83 p1bn ph1d x_p1bn vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nand ph1d,s: series nmos 2x
-XM84 x_p1bn s vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nand ph1d,s: series nmos 2x
-XM85 p1bn ph1d avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ nand ph1d,s: parallel pmos
-XM86 p1bn s avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ nand ph1d,s: parallel pmos
-XM87 p1b p1bn vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p1b = ph1d & s
-XM88 p1b p1bn avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ p1b = ph1d & s
-XM89 p2tn ph2 x_p2tn vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nand ph2,x: series nmos 2x
-XM90 x_p2tn x vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nand ph2,x: series nmos 2x
-XM91 p2tn ph2 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ nand ph2,x: parallel pmos
-XM92 p2tn x avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ nand ph2,x: parallel pmos
-XM93 p2t p2tn vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p2t = ph2 & x
-XM94 p2t p2tn avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ p2t = ph2 & x
-XM95 p2bn ph2d vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nor ph2d,sb: parallel nmos
-XM96 p2bn sb vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nor ph2d,sb: parallel nmos
-XM97 x_p2bn ph2d avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ nor ph2d,sb: series pmos 4x
-XM98 p2bn sb x_p2bn avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ nor ph2d,sb: series pmos 4x
-XM99 p2b p2bn vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p2b = ph2d | not s
-XM100 p2b p2bn avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ p2b = ph2d | not s
-XM101 sclkn ph2 x_sclkn vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nand ph2,r: series nmos 2x
-XM102 x_sclkn r vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ nand ph2,r: series nmos 2x
-XM103 sclkn ph2 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ nand ph2,r: parallel pmos
-XM104 sclkn r avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ nand ph2,r: parallel pmos
-XM105 sclk sclkn vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ sclk = ph2 & r
-XM106 sclk sclkn avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ sclk = ph2 & r
+XM35 m0 ph1 l_s1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input gate, open while ph1 high
+XM36 m0 ph1b l_s1 avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input gate, open while ph1 high
+XM37 s1b l_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter
+XM38 s1b l_s1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
+XM39 s1 s1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ second inverter: output and hold loop
+XM40 s1 s1b avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ second inverter: output and hold loop
+XM41 s1 ph1b l_s1 vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ hold gate, closed while ph1 low
+XM42 s1 ph1 l_s1 avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ hold gate, closed while ph1 low
+* latch x: xfer bit
+XM43 m1 ph1 l_x vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input gate
+XM44 m1 ph1b l_x avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input gate
+XM45 xb l_x vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter: xb gates p2t
+XM46 xb l_x avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
+XM47 x xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ hold inverter
+XM48 x xb avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ hold inverter
+XM49 x ph1b l_x vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ hold gate
+XM50 x ph1 l_x avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ hold gate
+* latch r: sar bit
+XM51 m2 ph1 l_r vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input gate
+XM52 m2 ph1b l_r avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input gate
+XM53 rb l_r vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter: rb gates sclk
+XM54 rb l_r avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
+XM55 r rb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ hold inverter
+XM56 r rb avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ hold inverter
+XM57 r ph1b l_r vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ hold gate
+XM58 r ph1 l_r avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ hold gate
+* latch s: smp bit, valid from the rising edge to the next one
+XM59 s1 l2 l_s vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input gate, open while l2 high
+XM60 s1 l2b l_s avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input gate, open while l2 high
+XM61 sb l_s vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter: sb gates p1t, p1b
+XM62 sb l_s avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
+XM63 s sb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ hold inverter: s gates p2b
+XM64 s sb avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ hold inverter
+XM65 s l2b l_s vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ hold gate
+XM66 s l2 l_s avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ hold gate
+* OUTPUTS
+* one gate each, straight onto the wire: p1t = clk & c1 & s, p1b = c1 & c2 & s, p2t = not clk & not c1 & x,
+* sclk = not clk & not c1 & r, p2b = not (s & (c1 | c2))
+XM67 p1t clkb vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p1t = nor(clkb, c1b, sb): 40 fF wire, two top-plate switches
+XM68 p1t c1b vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p1t = nor(clkb, c1b, sb)
+XM69 p1t sb vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p1t = nor(clkb, c1b, sb)
+XM70 x1_p1t sb avdd avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ three series pmos, 12u each
+XM71 x2_p1t c1b x1_p1t avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ series pmos
+XM72 p1t clkb x2_p1t avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ series pmos
+XM73 p1b c1b vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ p1b = nor(c1b, c2b, sb): 60 fF wire and 12 input switches
+XM74 p1b c2b vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ p1b = nor(c1b, c2b, sb)
+XM75 p1b sb vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ p1b = nor(c1b, c2b, sb)
+XM76 x1_p1b sb avdd avdd sg13_hv_pmos w=18u l=0.4u ng=3  $ three series pmos, 18u for the heavier load
+XM77 x2_p1b c2b x1_p1b avdd sg13_hv_pmos w=18u l=0.4u ng=3  $ series pmos
+XM78 p1b c1b x2_p1b avdd sg13_hv_pmos w=18u l=0.4u ng=3  $ series pmos
+XM79 p2t clk vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p2t = nor(clk, c1, xb): as p1t
+XM80 p2t c1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p2t = nor(clk, c1, xb)
+XM81 p2t xb vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p2t = nor(clk, c1, xb)
+XM82 x1_p2t xb avdd avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ series pmos
+XM83 x2_p2t c1 x1_p2t avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ series pmos
+XM84 p2t clk x2_p2t avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ series pmos
+XM85 sclk clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ sclk = nor(clk, c1, rb): 15 fF wire and the latch clock
+XM86 sclk c1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ sclk = nor(clk, c1, rb)
+XM87 sclk rb vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ sclk = nor(clk, c1, rb)
+XM88 x1_sclk rb avdd avdd sg13_hv_pmos w=6u l=0.4u ng=1  $ series pmos
+XM89 x2_sclk c1 x1_sclk avdd sg13_hv_pmos w=6u l=0.4u ng=1  $ series pmos
+XM90 sclk clk x2_sclk avdd sg13_hv_pmos w=6u l=0.4u ng=1  $ series pmos
+XM91 p2b s x_p2b vss sg13_hv_nmos w=4u l=0.45u ng=1  $ p2b = oai21(c1, c2, s): s in series, 60 fF wire
+XM92 x_p2b c1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1  $ c1 and c2 in parallel below
+XM93 x_p2b c2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1  $ c1 and c2 in parallel below
+XM94 p2b s avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ s alone pulls up
+XM95 x1_p2b c1 avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ c1 and c2 in series pull up
+XM96 p2b c2 x1_p2b avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ c1 and c2 in series pull up
 .ends phase_gen

@@ -1,71 +1,63 @@
-* rouse-zoom top level: the analog blocks, the level shifters, the kit's sg13g2 buffers on every logic output that
-* goes to an ls_up, estimated wire loads (the kit's cparasitic), and the controller through d_cosim on Icarus.
-* Not a listed cell: the decks .include it. The deck defines the model card `zoom_ctrl_cosim`
-*   .model zoom_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl"])
-* and the parameter dvdd (the logic supply of the corner).
-*
-* Ports: INP INN (0-1.2 V), VREF (1.2 V), IBIAS (10 uA into the pin), CLK and RST_N (DVDD logic), AVDD, DVDD, VSS.
-* The controller writes each conversion's result to conversions.txt in the run folder (sim/zoom_ctrl_cosim.sv).
-
 .subckt zoom_adc INP INN VREF IBIAS CLK RST_N AVDD DVDD VSS
 
-* ---- controller (DVDD) ---------------------------------------------------------------------------------------
-* logic inputs: CLK and RST_N pins, the two latch decisions after ls_down; one threshold at DVDD/2 (a band with an
-* unknown state made Icarus see x->1 as a second rising edge)
+* CONTROLLER
+* the deck defines the model card zoom_ctrl_cosim (d_cosim on Icarus) and the parameter dvdd
+* one threshold at DVDD/2: a band with an unknown state made Icarus see x->1 as a second rising edge
 Aadc [CLK RST_N sarq_d qq_d] [dclk drstn dsarq dqq] adc_dvdd
 .model adc_dvdd adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.1n fall_delay=0.1n)
 Actrl [dclk drstn dsarq dqq] [dm2 dm1 dm0 da5 da4 da3 da2 da1 da0 db5 db4 db3 db2 db1 db0 dcal den drst ddrdy]
 + zoom_ctrl_cosim
-* register outputs to DVDD levels with 1 ns edges: the flip-flops' own drive, before the kit's buffers
+* register outputs to DVDD levels with 1 ns edges: the flip-flops' own drive
 Adac [dm2 dm1 dm0 da5 da4 da3 da2 da1 da0 db5 db4 db3 db2 db1 db0 dcal den drst ddrdy]
 + [m2_r m1_r m0_r a5_r a4_r a3_r a2_r a1_r a0_r b5_r b4_r b3_r b2_r b1_r b0_r cal_r en_r rst_r DRDY] dac_dvdd
 .model dac_dvdd dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 
-* ---- logic outputs to the analog domain: kit buffer (DVDD) then ls_up (AVDD) ---------------------------------------
-Xbclk clk_b CLK DVDD VSS sg13g2_buf_2
-Xlclk clk_b clk_h clkb_h DVDD AVDD VSS ls_up
-Xbm2 m2_b m2_r DVDD VSS sg13g2_buf_1
-Xlm2 m2_b m2_h m2b_h DVDD AVDD VSS ls_up
-Xbm1 m1_b m1_r DVDD VSS sg13g2_buf_1
-Xlm1 m1_b m1_h m1b_h DVDD AVDD VSS ls_up
-Xbm0 m0_b m0_r DVDD VSS sg13g2_buf_1
-Xlm0 m0_b m0_h m0b_h DVDD AVDD VSS ls_up
-Xba5 a5_b a5_r DVDD VSS sg13g2_buf_1
-Xla5 a5_b a5_h a5b_h DVDD AVDD VSS ls_up
-Xba4 a4_b a4_r DVDD VSS sg13g2_buf_1
-Xla4 a4_b a4_h a4b_h DVDD AVDD VSS ls_up
-Xba3 a3_b a3_r DVDD VSS sg13g2_buf_1
-Xla3 a3_b a3_h a3b_h DVDD AVDD VSS ls_up
-Xba2 a2_b a2_r DVDD VSS sg13g2_buf_1
-Xla2 a2_b a2_h a2b_h DVDD AVDD VSS ls_up
-Xba1 a1_b a1_r DVDD VSS sg13g2_buf_1
-Xla1 a1_b a1_h a1b_h DVDD AVDD VSS ls_up
-Xba0 a0_b a0_r DVDD VSS sg13g2_buf_1
-Xla0 a0_b a0_h a0b_h DVDD AVDD VSS ls_up
-Xbb5 b5_b b5_r DVDD VSS sg13g2_buf_1
-Xlb5 b5_b b5_h b5b_h DVDD AVDD VSS ls_up
-Xbb4 b4_b b4_r DVDD VSS sg13g2_buf_1
-Xlb4 b4_b b4_h b4b_h DVDD AVDD VSS ls_up
-Xbb3 b3_b b3_r DVDD VSS sg13g2_buf_1
-Xlb3 b3_b b3_h b3b_h DVDD AVDD VSS ls_up
-Xbb2 b2_b b2_r DVDD VSS sg13g2_buf_1
-Xlb2 b2_b b2_h b2b_h DVDD AVDD VSS ls_up
-Xbb1 b1_b b1_r DVDD VSS sg13g2_buf_1
-Xlb1 b1_b b1_h b1b_h DVDD AVDD VSS ls_up
-Xbb0 b0_b b0_r DVDD VSS sg13g2_buf_1
-Xlb0 b0_b b0_h b0b_h DVDD AVDD VSS ls_up
-Xbcal cal_b cal_r DVDD VSS sg13g2_buf_1
-Xlcal cal_b cal_h calb_h DVDD AVDD VSS ls_up
-Xben en_b en_r DVDD VSS sg13g2_buf_1
-Xlen en_b en_h enb_h DVDD AVDD VSS ls_up
-Xbrst rst_b rst_r DVDD VSS sg13g2_buf_1
-Xlrst rst_b rst_h rstb_h DVDD AVDD VSS ls_up
+* LOGIC TO AVDD
+* the kit's inverter makes each shifter's complement input
+Xiclk clk_i CLK DVDD VSS sg13g2_inv_1
+Xlclk CLK clk_i clk_h AVDD VSS ls_up
+Xim2 m2_i m2_r DVDD VSS sg13g2_inv_1
+Xlm2 m2_r m2_i m2_h AVDD VSS ls_up
+Xim1 m1_i m1_r DVDD VSS sg13g2_inv_1
+Xlm1 m1_r m1_i m1_h AVDD VSS ls_up
+Xim0 m0_i m0_r DVDD VSS sg13g2_inv_1
+Xlm0 m0_r m0_i m0_h AVDD VSS ls_up
+Xia5 a5_i a5_r DVDD VSS sg13g2_inv_1
+Xla5 a5_r a5_i a5_h AVDD VSS ls_up
+Xia4 a4_i a4_r DVDD VSS sg13g2_inv_1
+Xla4 a4_r a4_i a4_h AVDD VSS ls_up
+Xia3 a3_i a3_r DVDD VSS sg13g2_inv_1
+Xla3 a3_r a3_i a3_h AVDD VSS ls_up
+Xia2 a2_i a2_r DVDD VSS sg13g2_inv_1
+Xla2 a2_r a2_i a2_h AVDD VSS ls_up
+Xia1 a1_i a1_r DVDD VSS sg13g2_inv_1
+Xla1 a1_r a1_i a1_h AVDD VSS ls_up
+Xia0 a0_i a0_r DVDD VSS sg13g2_inv_1
+Xla0 a0_r a0_i a0_h AVDD VSS ls_up
+Xib5 b5_i b5_r DVDD VSS sg13g2_inv_1
+Xlb5 b5_r b5_i b5_h AVDD VSS ls_up
+Xib4 b4_i b4_r DVDD VSS sg13g2_inv_1
+Xlb4 b4_r b4_i b4_h AVDD VSS ls_up
+Xib3 b3_i b3_r DVDD VSS sg13g2_inv_1
+Xlb3 b3_r b3_i b3_h AVDD VSS ls_up
+Xib2 b2_i b2_r DVDD VSS sg13g2_inv_1
+Xlb2 b2_r b2_i b2_h AVDD VSS ls_up
+Xib1 b1_i b1_r DVDD VSS sg13g2_inv_1
+Xlb1 b1_r b1_i b1_h AVDD VSS ls_up
+Xib0 b0_i b0_r DVDD VSS sg13g2_inv_1
+Xlb0 b0_r b0_i b0_h AVDD VSS ls_up
+Xical cal_i cal_r DVDD VSS sg13g2_inv_1
+Xlcal cal_r cal_i cal_h AVDD VSS ls_up
+Xien en_i en_r DVDD VSS sg13g2_inv_1
+Xlen en_r en_i en_h AVDD VSS ls_up
+Xirst rst_i rst_r DVDD VSS sg13g2_inv_1
+Xlrst rst_r rst_i rst_h AVDD VSS ls_up
 
-* ---- decisions back to the logic ------------------------------------------------------------------------------
+* DECISIONS TO THE LOGIC
 Xdsar sarq sarq_d DVDD VSS ls_down
 Xdq q qq_d DVDD VSS ls_down
 
-* ---- analog blocks (AVDD) ------------------------------------------------------------------------------------
+* ANALOG BLOCKS
 Xpg clk_h m0_h m1_h m2_h ph1 ph2 p1t p1b p2t p2b sclk qclk AVDD VSS phase_gen
 Xdac INP INN VREF topp topn p1b p2b a5_h a4_h a3_h a2_h a1_h a0_h b5_h b4_h b3_h b2_h b1_h b0_h q cal_h AVDD VSS
 + cdac
@@ -76,7 +68,8 @@ Xint1 topp topn y1p y1n VREF ib1 en_h ph1 ph2 p1t p2t rst_h AVDD VSS int1
 Xint2 y1p y1n y2p y2n VREF ib2 en_h ph1 ph2 rst_h AVDD VSS int2
 Xq y1p y1n y2p y2n qclk q AVDD VSS quantizer
 
-* ---- estimated wire loads (kit cparasitic, follows the cap corner) -------------------------------------------------
+* ESTIMATED WIRE LOADS
+* the kit's cparasitic, which follows the cap corner
 * top plates: array to int1 and sar_latch, about 400 um of Metal3 each
 Xw_topp topp VSS cparasitic c=40f
 Xw_topn topn VSS cparasitic c=40f

@@ -1,31 +1,157 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+===================
 
-Cases found by reading the plan and the specification (second review). Each entry says what failed in the plan,
-what the built design does, and which test or run shows it.
+We keep every review finding here: the design review of the plan (R1 to R9), the review of the first build (R10
+to R13 and its lesser points) and the second review's cases. Each entry gives the failing case, its severity, the
+fix or the reason for none, the test or run that shows it, and the figure with the run that made it. "Schematic"
+means transistors with estimated wire loads; nothing is drawn yet. Rows named in backquotes are rows of
+``signoff/zoom.toml``.
 
-1. DAC code 32 had no agreed encoding
--------------------------------------
+Severity: *critical*, a wrong code or a check that cannot fail; *major*, a limit at risk or a bench that cannot
+run; *minor*, a figure off by less than its margin.
 
-At k = 30 (inputs above about +1.05 V) the upper zoomed DAC code is k + 2 = 32. Six wires carrying a binary number
-cannot switch all 32 units: binary 100000 on wires wired to the groups 16, 8, 4, 2, 1, 1 would switch one unit, the
-loop would sit at q = 1 and DOUT would saturate. The rows would not see it, because transistor conversions stop at
-+0.9 V and the linearity row runs on the model.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
 
-Built: each code wire drives one capacitor group, in the order 16, 8, 4, 2, 1, 1 (bit 5 down to bit 0); the
-controller sends D < 32 as ``{D[4:0], 0}`` and 32 as ``111111`` (``rtl/zoom_ctrl.sv``, function ``enc``). The
-controller's smoke bench (``tests/ctrl/tb_zoom_ctrl.sv``) converts +1.08 V and +1.1 V through a model that decodes
-the wires as groups, and the cdac bench drives all six wires high and reads +VREF differential.
-
-2. Calibration on the 15/16 coarse boundary
--------------------------------------------
-
-Shorted inputs lie exactly on the first SAR threshold, so a die with a small latch offset may calibrate with
-k = 15 (DAC codes 14 and 17) and later convert 0 V with k = 16 (codes 15 and 18). The two readings differ by the
-DAC mismatch between those codes, about 150 uV rms with the plan's unit mismatch, which the calibrated-offset row
-would not see on a model whose latch offset is fixed per seed.
-
-Built: the start-up calibration converts twice, with k forced to 15 and then to 16, and stores both offsets; a
-conversion subtracts the first when its k is 15 or less and the second otherwise (``rtl/zoom_ctrl.sv``). The model,
-not built yet, must score the calibrated offset at 0 V with each k forced; that rule stands in the model's entry
-of the pending list.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - figure
+   * - R1
+     - Coarse SAR with ungated phases: the top plates kept resetting, k came out arbitrary.
+     - critical
+     - phase_gen gated by mode (retimed on the falling edge); the top plates float through the SAR and sclk fires
+       only in SAR windows.
+     - conv_typ and conv print k, k_ideal and k_err_max; rows ``coarse_k_typ``, ``coarse_k`` (at most 1).
+     - k_err_max = 0: +0.1 V clean and rippled at typ, slow_cold and fast_hot (conv, k = 17), -0.9 V (k = 4)
+       and +0.9 V (k = 28) at typ (conv_typ); signoff sim, 2026-12-20, schematic.
+   * - R2
+     - A registered q is stale or reaches the plates late.
+     - critical
+     - q held in the quantizer's SR latch selects code_a or code_b inside the cdac.
+     - bench q2dac, rows ``q2dac_margin`` (at least 100 ns), ``q2dac_delay``.
+     - margin 502.90 to 503.80 ns, qclk to the code at the switch gates 2.35 to 2.89 ns, q_wrong = 0 at typ,
+       slow_cold and fast_hot (signoff sim q2dac, 2026-12-20, schematic).
+   * - R3
+     - OTA benches at a railed operating point.
+     - major
+     - Operating point from a clocked transient; out_cm_v and first-stage voltages printed.
+     - rows ``ota1_out_cm``, ``ota2_out_cm`` (1.2 V +- 0.1 V) at three corners and three temperatures.
+     - ota1 1.1963 to 1.2042 V, ota2 1.1962 to 1.2075 V, 9 of 9 runs each (signoff sim, 2026-12-20, schematic).
+   * - R4
+     - CMFB not precharged at start-up: the calibration integrates on railed OTAs.
+     - major
+     - Bias reference always on, CMFB precharged while en is low, calibration 4 us after en.
+     - rows ``ota1_cm_settle``, ``ota2_cm_settle``; conv_typ and conv print y1_cm_cal_v and y2_cm_cal_v at the
+       end of the calibration's first fine cycle.
+     - ota1_cm_settle 0.489 us and ota2_cm_settle 0.489 to 0.989 us, 9 of 9 runs each (signoff sim, 2026-12-20);
+       at the end of the calibration's first fine cycle y1 CM 1.1977 to 1.2021 V, y2 CM 1.2004 to 1.2020 V (conv at
+       typ, slow_cold, fast_hot, signoff sim, 2026-12-20); schematic.
+   * - R5
+     - Calibration with a signal on the pins stores a wrong offset.
+     - major
+     - The cdac opens the pins and shorts both buses at VREF/2 while cal is high.
+     - cdac unit bench (both buses 0.5998 V, pin current below 1 pA); bench cal_pins (outside CI: three
+       whole-converter calibrations) at -1.1, 0 and +1.1 V on the pins.
+     - stored offset 1019.2 LSB at all three inputs, 0 LSB apart (signoff sim cal_pins, typ, 2026-12-20,
+       schematic; the +1.1 V run at trtol 7, after the deck at trtol 10 stopped at 3.2 us).
+   * - R6
+     - A large latch offset pushes m toward overload.
+     - major
+     - sar_latch sized for sigma at most 7 mV at its input, kickback included; the cdac's half-unit shift keeps
+       0 V mid-interval.
+     - bench sar_offset (20 seeds, floating plates), row ``sar_offset_sigma``; conv benches print m.
+     - sigma 1.65 mV at typ over 20 seeds, mean 0.02 mV (signoff sim sar_offset, 2026-12-20, schematic); m 0.610
+       for +0.1 V at three corners (conv).
+   * - R7
+     - Margin benched in ph2 only; hold and reset are lower.
+     - major
+     - pm_deg is the least of integrate, hold and reset.
+     - rows ``ota1_pm``, ``ota2_pm``.
+     - ota1 at least 64.37 deg (fast_hot 105 C, reset; 76.33 at typ 27 C), ota2 at least 67.95 deg (fast_hot
+       105 C, reset), 9 of 9 runs each (signoff sim, 2026-12-20, schematic).
+   * - R8
+     - ota1 gain at 105 C below 90 dB.
+     - major
+     - Folded cascode with long sinks and cascodes.
+     - row ``ota1_gain`` at three corners and three temperatures.
+     - 113.97 to 116.16 dB, 9 of 9 runs (signoff sim, 2026-12-20, schematic).
+   * - R9
+     - CI time overrun by transistor conversions.
+     - major
+     - conv_typ = calibration, -0.9 V, +0.9 V; conv = calibration, +0.1 V, +0.1 V with ripple; 487 us each; the
+       cost cut as in the design note on whole-converter simulation time.
+     - README, "Simulation cost" and "CI time".
+     - each whole-converter bench is 487 us, 80 to 84 min at 9.5 to 10.3 s of ngspice per us with 8 runs
+       sharing the machine (signoff sim, 2026-12-20); the clean-clone CI time is in the README.
+   * - R10
+     - ota1 at fast_hot 105 C: one operating point for all copies fails, the bench prints -999.
+     - major
+     - Each configuration its own operating point (separate runs), DC paths for floating nodes.
+     - ota1, ota1_cm, ota2, ota2_cm at three corners and three temperatures.
+     - 9 of 9 runs print every figure, each bench (signoff sim, 2026-12-20, schematic).
+   * - R11
+     - Phase margin wrapped modulo 360: an unstable loop passes.
+     - critical
+     - pm = 180 + phase with no wrap; at or below 0 or above 180 prints -999.
+     - fault ``ota1_miller_cut`` (Miller capacitors cut to about 0.1 pF) must fail ``ota1_pm``.
+     - the patched copy: margins 36.8 / -15.2 / -16.1 deg (integrate / hold / reset) at typ 27 C, pm_deg = -999 at
+       -40, 27 and 105 C; the old formula gave 344.8 deg for hold (signoff sim on a patched copy, 2026-12-20,
+       schematic).
+   * - R12
+     - CM settling judged against the last sample: a railed output passes.
+     - critical
+     - Settled means within 10 mV of VREF, otherwise 999.
+     - fault ``ota1_cmfb_tied`` (CMFB sense tied off) must fail ``ota1_cm_settle``.
+     - the patched copy: output CM 0.082, 0.699 and 1.301 V at -40, 27 and 105 C, settle_us = 999 in all three
+       (signoff sim on a patched copy, 2026-12-20, schematic).
+   * - R13
+     - q2dac alternates y2 every cycle and checks timing only; the quantizer's memory unknown.
+     - major
+     - y2 held at +1 mV for two cycles and -1 mV for two; q checked against the sign of y2 in every cycle; the
+       quantizer's NAND stacks reordered (note on the quantizer's memory).
+     - q2dac at three corners; quantizer offset unit bench (threshold after a 1 and after a 0).
+     - q_wrong = 0 at three corners (signoff sim q2dac, 2026-12-20, schematic); memory below the 0.23 mV bracket at three corners after the fix, 1.17
+       to 3.98 mV before (quantizer offset unit bench, 2026-12-20, schematic, before the 48 fF capacitors). With the 48 fF regeneration
+       capacitors, the old order no longer fails q2dac (q_wrong = 0 on a patched copy), so it is no planted fault.
+   * - first build, lesser
+     - No bench runs ls_up at AVDD 3.6 V with DVDD 1.08 V.
+     - minor
+     - Crossed-corner runs outside CI.
+     - note on crossed corners.
+     - ls_up 1.12 ns at ss, AVDD 3.6 V, DVDD 1.08 V, -40 C (unit bench); q2dac margin 502.28 ns there (signoff sim on
+       a scratch configuration, 2026-12-20, schematic); the crossings' misses are on ``signoff/pending``.
+   * - first build, lesser
+     - ota1, ota2 and int2 benches drive their phases from ideal pulses.
+     - minor
+     - Phases and resets from AVDD drivers on the kit's devices, 2 ns edges.
+     - ota1, ota2 benches; benches/unit/int2.sp.
+     - int2's step ratio 0.9946 with real edges against 0.988 with ideal ones (int2 unit bench, typ, 2026-12-20,
+       schematic).
+   * - first build, lesser
+     - The quantizer's memory and int2's gain error do not move the code in a behavioural check.
+     - minor
+     - Memory fixed (R13); int2's gain error left: it scales the residue term only.
+     - notes on the quantizer's memory and int2's gain error.
+     - memory below 0.23 mV at three corners (quantizer offset unit bench, 2026-12-20, schematic).
+   * - case 1
+     - DAC code 32 had no agreed encoding: at k = 30 the upper code would switch one unit and the loop saturate.
+     - critical
+     - Each code wire drives one group, 16, 8, 4, 2, 1, 1; D < 32 is sent as ``{D[4:0], 0}`` and 32 as ``111111``.
+     - controller smoke bench converts +1.08 V and +1.1 V through a model that decodes the wires as groups; cdac
+       unit bench with all six wires high reads +VREF.
+     - smoke bench 10 of 10 inputs within 1 LSB of the ideal model (Icarus, 2026-12-20).
+   * - case 2
+     - Shorted inputs lie on the 15/16 coarse threshold: calibration and a later 0 V conversion can take
+       different k, and the DAC mismatch between those intervals (about 150 uV rms) enters the offset.
+     - major
+     - The cdac adds half a coarse unit to every sample, so 0 V lies mid-interval, 37.5 mV from either
+       threshold (about 19 sigma of the latch offset); one calibration with k forced to 16, one stored offset.
+     - conv benches print the calibration's offset and k; the model must score the calibrated offset at 0 V with
+       k = 16 (pending with the model).
+     - k = 16 in every calibration run; stored offset 1018.8 to 1020.5 LSB at typ, slow_cold and fast_hot, of
+       which the designed shift is 1019.6 LSB (conv, signoff sim, 2026-12-20, schematic); +0.1 V converts with
+       k = 17 and an error of 0 or -1 LSB after it.

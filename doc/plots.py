@@ -64,7 +64,7 @@ def main(run_dir):
            [("y1 (mV)", [(y1, None, 1.5)]),
             ("y2 (mV)", [(y2, None, 1.5)]),
             ("V", [(w["v(xadc.q)"], "q", 1.5), (w["v(xadc.p2t)"], "p2t", 0.8)])],
-           "Calibration, first fine cycles (k forced to 15, 0 V): schematic, tt 3.3 V 27 C",
+           "Calibration, first fine cycles (k forced to 16, 0 V): schematic, tt 3.3 V 27 C",
            os.path.join(out, "conv_start_fine.png"))
     return 0
 

@@ -1,24 +1,4 @@
-// rouse-zoom conversion controller (DVDD domain, sg13g2_stdcell).
-//
-// One conversion is 160 cycles of CLK. A cycle starts at the rising edge; every output is registered on that edge.
-// The analog phase generator retimes the mode bits on the falling edge, so the bits set at the start of cycle n
-// govern the low half of cycle n and the high half of cycle n+1:
-//   mode[0] smp  : the high half of the next cycle samples (top plates to VCM, bottom plates on the input bus);
-//                  when low, the DAC keeps driving the bottom plates through that high half (coarse SAR).
-//   mode[1] xfer : the low half of this cycle transfers the array's charge into the first integrator.
-//   mode[2] sar  : the coarse latch fires in the low half of this cycle.
-// Cycles: 0 sample; 1-5 coarse SAR (trial set at the rising edge, latch at mid-cycle, bit taken at the next rising
-// edge); 6 fine codes set; 7-156 fine (N = 150); 157-159 code formation; DRDY high for cycle 159 of a normal
-// conversion.
-//
-// DAC code wires: each wire drives one capacitor group, in the order 16, 8, 4, 2, 1, 1 (bit 5 down to bit 0); code D
-// is sent as enc(D) = {D[4:0], 1'b0} for D < 32 and 6'b111111 for D = 32 (the top of the zoomed interval at k = 30).
-//
-// Start-up: RST_N low resets everything (en low, integrators reset, phases sampling). After RST_N rises, en rises at
-// the next edge; START_WAIT cycles later (>= 2 us) two calibration conversions run with the pins disconnected and
-// both sampling buses at VREF/2: the first with the coarse code forced to 15, the second forced to 16. Their results
-// (two fractional bits) are stored as off15 and off16; a later conversion subtracts off15 when its coarse code is
-// 15 or less and off16 otherwise, so the calibration and the conversion use the same DAC codes around zero.
+// rouse-zoom conversion controller: coarse SAR, zoomed codes, CoI decimation and the start-up offset calibration.
 `timescale 1ns / 1ps
 module zoom_ctrl #(
     parameter int START_WAIT = 4   // cycles from en to the first calibration conversion (4 us at 1 MHz)
@@ -47,7 +27,7 @@ module zoom_ctrl #(
     localparam int RSH     = 20;
     localparam longint RECIP = (24576 * (64'd1 << RSH) + DEN / 2) / DEN;
 
-    typedef enum logic [1:0] {CAL15 = 2'd0, CAL16 = 2'd1, NORMAL = 2'd2} kind_t;
+    typedef enum logic {CAL = 1'b0, NORMAL = 1'b1} kind_t;
 
     logic [7:0]  cyc;          // cycle now running
     logic        started;
@@ -58,35 +38,32 @@ module zoom_ctrl #(
     logic [7:0]  acc1;
     logic [13:0] acc2;
     logic        q_s;          // quantizer decision taken at the falling edge
-    logic signed [19:0] off15, off16;  // stored offsets, quarter LSB
+    logic signed [19:0] offset;        // stored offset, quarter LSB
 
-    // next cycle
+    // NEXT CYCLE
+    // 0 sample, 1-5 coarse SAR, 6 fine codes set, 7-156 fine, 157-159 code; the first conversion calibrates
     logic [7:0] nxt;
     always_comb begin
         if (!started) nxt = (wcnt == START_WAIT[3:0]) ? 8'd0 : 8'(C_LAST);
         else          nxt = (cyc == 8'(C_LAST)) ? 8'd0 : cyc + 8'd1;
     end
 
+    // DAC CODE WIRES
+    // one wire a capacitor group (16, 8, 4, 2, 1, 1); 32 is the only code that needs the last group
     function automatic logic [5:0] enc(input logic [5:0] d);
         return (d == 6'd32) ? 6'b111111 : {d[4:0], 1'b0};
     endfunction
 
-    function automatic kind_t kind_after(input kind_t k);
-        if (k == CAL15) return CAL16;
-        return NORMAL;
-    endfunction
-
-    // value of the conversion in quarter LSB, before offset subtraction
+    // CONVERSION VALUE
+    // quarter LSB, before the offset subtraction
     logic [35:0]        prod;
     logic signed [21:0] val_q2, res_q2, code_r;
-    logic signed [19:0] off_sel;
     always_comb begin
         prod    = 36'(acc2) * 36'(RECIP);
         val_q2  = 22'sd4 * 22'sd2048 * $signed({17'd0, kc} - 22'sd1)
                 + $signed({1'b0, 21'((prod + (36'd1 << (RSH - 1))) >> RSH)})
                 - 22'sd131072;
-        off_sel = (kc <= 5'd15) ? off15 : off16;
-        res_q2  = val_q2 - 22'(off_sel);
+        res_q2  = val_q2 - 22'(offset);
         code_r  = (res_q2 + 22'sd2) >>> 2;
     end
 
@@ -96,6 +73,7 @@ module zoom_ctrl #(
         else                       return v[19:0];
     endfunction
 
+    // REGISTERS
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) q_s <= 1'b0;
         else        q_s <= quant_q;
@@ -105,7 +83,7 @@ module zoom_ctrl #(
             cyc      <= 8'(C_LAST);
             started  <= 1'b0;
             wcnt     <= '0;
-            kind     <= CAL15;
+            kind     <= CAL;
             mode     <= 3'b001;
             code_a   <= enc(6'd16);
             code_b   <= enc(6'd16);
@@ -116,8 +94,7 @@ module zoom_ctrl #(
             kc       <= 5'd16;
             acc1     <= '0;
             acc2     <= '0;
-            off15    <= '0;
-            off16    <= '0;
+            offset   <= '0;
             dout     <= '0;
             drdy     <= 1'b0;
             coarse   <= '0;
@@ -136,7 +113,7 @@ module zoom_ctrl #(
             rst_int <= !((nxt >= 8'(C_FINE0)) && (nxt <= 8'(C_FINE1)));
             // the calibration input is set one cycle ahead of its conversion's sample
             if (nxt == 8'(C_LAST) && started) begin
-                cal <= (kind_after(kind) != NORMAL);
+                cal <= 1'b0;
             end else if (!started) begin
                 cal <= (wcnt >= START_WAIT[3:0] - 4'd1);
             end
@@ -155,8 +132,7 @@ module zoom_ctrl #(
                 sar_code <= s;
                 if (nxt == 8'd6) begin : fine_codes
                     logic [4:0] k;
-                    if (kind == CAL15)      k = 5'd15;
-                    else if (kind == CAL16) k = 5'd16;
+                    if (kind == CAL)        k = 5'd16;
                     else if (s == 5'd0)     k = 5'd1;
                     else if (s == 5'd31)    k = 5'd30;
                     else                    k = s;
@@ -180,19 +156,15 @@ module zoom_ctrl #(
             // code formation
             if (nxt == 8'(C_FINE1 + 2)) begin
                 fine <= acc2;
-                case (kind)
-                    CAL15:   off15 <= sat20(val_q2);
-                    CAL16:   off16 <= sat20(val_q2);
-                    default: begin
-                        if (code_r > 22'sd32767)       dout <= 16'h7fff;
-                        else if (code_r < -22'sd32768) dout <= 16'h8000;
-                        else                           dout <= code_r[15:0];
-                    end
-                endcase
+                // the calibration's value holds the cdac's half-unit shift, so subtracting it removes both
+                if (kind == CAL)                    offset <= sat20(val_q2);
+                else if (code_r > 22'sd32767)       dout <= 16'h7fff;
+                else if (code_r < -22'sd32768)      dout <= 16'h8000;
+                else                                dout <= code_r[15:0];
             end
             if (nxt == 8'(C_LAST) && started) begin
                 drdy <= (kind == NORMAL);
-                kind <= kind_after(kind);
+                kind <= NORMAL;
             end else begin
                 drdy <= 1'b0;
             end

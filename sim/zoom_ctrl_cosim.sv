@@ -25,13 +25,13 @@ module zoom_ctrl_cosim (
     initial begin
         fd = $fopen("conversions.txt", "w");
         nconv = 0;
-        $fwrite(fd, "# index t_ns kind k fine dout off15_q2 off16_q2\n");
+        $fwrite(fd, "# index t_ns kind k fine dout offset_q2\n");
         $fflush(fd);
     end
     always @(posedge din[3]) begin
         if (u_ctrl.started && u_ctrl.cyc == 8'd158) begin
-            $fwrite(fd, "%0d %0d %0d %0d %0d %0d %0d %0d\n", nconv, $rtoi($realtime), u_ctrl.kind, coarse, fine,
-                    $signed(dout), u_ctrl.off15, u_ctrl.off16);
+            $fwrite(fd, "%0d %0d %0d %0d %0d %0d %0d\n", nconv, $rtoi($realtime), u_ctrl.kind, coarse, fine,
+                    $signed(dout), u_ctrl.offset);
             $fflush(fd);
             nconv = nconv + 1;
         end

@@ -6,10 +6,10 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include /work/main/cells/cdac.spice
+.include ../../cells/cdac.spice
 .temp 27
 .param vdd_a=3.3 vdd_d=1.2 vin_d=0.3
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 Vavdd avdd 0 {vdd_a}
 Vref vrefs 0 1.2
 Rref vrefs vref 10
@@ -94,10 +94,10 @@ Xdut inp inn vref topp topn p1b p2b ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 
 .meas tran v_busn_cal find v(xdut.busn) at=6550n
 .meas tran i_inp_cal find i(Vinp) at=6550n
 .meas tran i_vref_cal find i(Vref) at=6550n
-* break-before-make: largest min(ga, gb) in groups 5, 4, 3 while codes change under p2b (V; ~0 = never both on)
-.meas tran bbm_overlap5 max par('min(v(xdut.ga5),v(xdut.gb5))') from=1000n to=5500n
-.meas tran bbm_overlap4 max par('min(v(xdut.ga4),v(xdut.gb4))') from=1000n to=5500n
-.meas tran bbm_overlap3 max par('min(v(xdut.ga3),v(xdut.gb3))') from=1000n to=5500n
+* overlap: largest min(ga, gb) in groups 5, 4, 3 while codes change under p2b (the SAR's code changes)
+.meas tran bbm_overlap5 max par('min(v(xdut.xg5.ga),v(xdut.xg5.gb))') from=1000n to=5500n
+.meas tran bbm_overlap4 max par('min(v(xdut.xg4.ga),v(xdut.xg4.gb))') from=1000n to=5500n
+.meas tran bbm_overlap3 max par('min(v(xdut.xg3.ga),v(xdut.xg3.gb))') from=1000n to=5500n
 .meas tran i_avdd_avg avg i(Vavdd) from=1000n to=5500n
 .meas tran i_vref_avg avg i(Vref) from=1000n to=5500n
 .control

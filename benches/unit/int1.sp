@@ -5,12 +5,12 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include /work/main/cells/ota1.spice
-.include /work/main/cells/int1.spice
-.include /work/main/cells/ota2.spice
-.include /work/main/cells/int2.spice
-.include /work/main/cells/quantizer.spice
-.include /work/main/cells/bias.spice
+.include ../../cells/ota1.spice
+.include ../../cells/int1.spice
+.include ../../cells/ota2.spice
+.include ../../cells/int2.spice
+.include ../../cells/quantizer.spice
+.include ../../cells/bias.spice
 .temp 27
 .param vdd=3.3
 .options method=gear reltol=1e-4 rshunt=1e12

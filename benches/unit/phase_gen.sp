@@ -3,7 +3,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include /work/main/cells/phase_gen.spice
+.include ../../cells/phase_gen.spice
 .temp 27
 .param vdd_a=3.3 vdd_d=1.2
 .option method=gear reltol=1e-4

@@ -1,7 +1,4 @@
-// Smoke bench of zoom_ctrl around an ideal converter: an ideal sample, an ideal coarse comparator on the trial
-// DAC level, and the ideal second-order loop x1 += u - q, x2 += x1, q = (x2 + 2 x1 > 0) on the zoomed DAC levels.
-// The controller's phase timing (mode bits, falling-edge quantizer capture) is followed cycle by cycle.
-// It prints one line per check and "N passed, N failed" at the end. It is not the specification's logic bench.
+// Smoke bench of zoom_ctrl around an ideal converter (ideal sample, coarse comparator and second-order loop).
 `timescale 1ns / 1ps
 module tb_zoom_ctrl;
     logic clk = 1'b0, rst_n = 1'b0;
@@ -42,7 +39,8 @@ module tb_zoom_ctrl;
     // the analog side, evaluated at the edges
     always @(negedge clk) begin
         // end of a high half that sampled (retimed smp of the previous window)
-        if (smp_r) vs = (cal ? 0.0 : vin) + vin_offset;
+        // the cdac's half-unit capacitor adds half a coarse LSB to every sample
+        if (smp_r) vs = (cal ? 0.0 : vin) + vin_offset + 0.0375;
         if (mode[2]) sar_q <= (vs > dac_of(code_a));
         if (mode[1]) begin
             // low half of a fine cycle: integrate with the q decided at this cycle's start

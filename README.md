@@ -13,7 +13,7 @@ DVDD = 1.08–1.32 V, -40 to 105 C.
 ```
             +---------------- cdac: 2 x (16,8,4,2,1,1) x 80 fF, bottom-plate ---------------+
  INP,INN -->| p1b: sample Vin | SAR: code_a = code_b = trial | fine, p2b: code_a (q=0) / code_b (q=1)
- VREF   --->| cal: pins open, buses shorted at VREF/2                                       |
+ VREF   --->| cal: pins open, buses at VREF/2 | every sample: +0.5 coarse LSB (shift)       |
             +--------------------------------------+----------------------------------------+
                                                    | topp/topn (float during the SAR)
                       +----------------------------+--------------------+
@@ -23,8 +23,8 @@ DVDD = 1.08–1.32 V, -40 to 105 C.
                       | ls_down                        quantizer (qclk) on y2 + y1 <-----------+
                       v                                         | q (AVDD, held) --> cdac code select
             zoom_ctrl (SV, DVDD) <--------------- ls_down ------+
-              SAR, code_a/code_b, CoI, two-point calibration, DOUT
-                      | sg13g2 buffers + ls_up: clk, mode[2:0], code_a[5:0], code_b[5:0], cal, en, rst
+              SAR, code_a/code_b, CoI, calibration at k = 16, DOUT
+                      | sg13g2 inverters + ls_up: clk, mode[2:0], code_a[5:0], code_b[5:0], cal, en, rst
                       v
             phase_gen (AVDD): ph1 ph2 p1t p1b p2t p2b sclk qclk, mode retimed on the falling edge
             bias: IBIAS diode (always on) -> ib1 (ota1), ib2 (ota2), gated by en
@@ -33,80 +33,91 @@ DVDD = 1.08–1.32 V, -40 to 105 C.
 Blocks, one hand-written SPICE subcircuit a file on the kit's sg13_hv devices and cap_cmim, the reason for each
 size beside the device: `cells/cdac.spice`, `sar_latch`, `ota1`, `int1`, `ota2`, `int2`, `quantizer`, `ls_up`,
 `ls_down`, `phase_gen`, `bias`. Top level: `cells/zoom_adc.spice` (instances, estimated wire loads from the kit's
-cparasitic, the kit's sg13g2 buffers before every ls_up, the controller through ngspice's d_cosim on Icarus).
+cparasitic, the kit's sg13g2 inverter beside every ls_up for its complement, the controller through ngspice's d_cosim on Icarus).
 Controller: `rtl/zoom_ctrl.sv`. Benches: plain ngspice decks in `benches/`, run by `signoff` (configuration
 `signoff/zoom.toml`, which includes the specification's locked rows). Where the built design departs from the
-plan's ports and timing, the note "Changes to the plan's ports and timing" says why; the review findings and their
-tests are in "Review findings: tests and runs" and "Second review of the plan: cases that held"; each design
-failure met on the way has its note under `doc/notes/`.
+plan's ports and timing, the note "Changes to the plan's ports and timing" says why; every review finding, its fix,
+test and figure is in the design review table; each design failure met on the way has its note under `doc/notes/`.
 
 ## Results
 
-Figures from `signoff run signoff/zoom.toml` on 2026-12-19 (22:05, the full run before CI's), every block as
-transistors on the schematic with estimated wire loads (nothing is drawn or extracted yet, nothing comes from a
-model yet). "Pending" rows are on `signoff/pending` with their reasons.
+Figures from `signoff sim` runs of 2026-12-20 on the committed netlists (runs named in each row; `signoff run` in CI
+runs the same decks, and ngspice gives the same figures for the same netlist), every block as transistors on the
+schematic with estimated wire loads: nothing is drawn or extracted yet, nothing comes from a model yet. "Pending"
+rows are on `signoff/pending` with their reasons. The conv_typ figures come from a `signoff sim` run of a scratch
+copy of the conv_typ deck that differs from the committed deck only in comments and in a last `echo` after the
+transient, which failed and was removed.
 
-| row | figure | limit | corners | source | status |
+| row | figure | limit | corners | source, run | status |
 |---|---|---|---|---|---|
-| convert_typ (-0.9 V and +0.9 V after calibration) | not measured: conv_typ stopped at its 20-minute limit (647 us need about 9 h) | 33 LSB | typ | schematic | pending |
-| convert (row 1, +0.1 V) | not measured: conv stopped at its 20-minute limit | ±33 LSB | all | schematic | pending |
-| ripple (row 3) | not measured: same bench | 5 LSB | all | schematic | pending |
-| power (row 5) | not measured: conv_typ stopped; the block currents at typical add to about 0.65 mW (ota1 133 uA and ota2 51 uA, each with its 10 uA bias input, IBIAS 10 uA, logic and DAC a few uA; block unit benches, an estimate, not the row's figure) | 1.5 mW | typ | schematic | pending |
-| ota1_gain (row 4) | 114.3 to 115.7 dB in 8 of 9 runs; fast_hot 105 C: the bench's operating point fails | 90 dB | all, -40/27/105 C | schematic | pending |
-| ota1_pm (row 4) | 67.1 to 75.6 deg in 8 of 9 runs (least of integrate, hold, reset); fast_hot 105 C fails | 55 deg | all, -40/27/105 C | schematic | pending |
-| ota1_cm_settle (row 4) | 0.49 to 0.99 us in 8 of 9 runs; fast_hot 27 C: the bench's start fails | 2 us | all, -40/27/105 C | schematic | pending |
-| ota2_pm | 82.9 to 106.7 deg in 5 of 9 runs; 105 C and typ -40 C give no figure | 55 deg | all, -40/27/105 C | schematic | pending |
-| ota2_cm_settle | 0.99 to 1.49 us | 2 us | all, -40/27/105 C | schematic | met |
-| offset_raw, offset_raw_sigma (row 2, reported) | not reported by signoff: one slow_cold seed stopped at its limit; from the run logs: typ mean +436 uV, sigma 1,770 uV (20 seeds); slow_cold +331 / 1,636 uV (19); fast_hot +457 / 1,935 uV (20) | reported | all, 20 seeds | schematic | not measured |
+| convert_typ (-0.9 V and +0.9 V after calibration) | 1 LSB (largest of the two) | 33 LSB | typ | schematic, conv_typ | met |
+| code_m0p9, code_p0p9 (reported) | -0.9 V: 0 LSB (code -24576, k = 4); +0.9 V: +1 LSB (code 24577, k = 28) | reported | typ | schematic, conv_typ | reported |
+| convert (row 1, +0.1 V) | 0, 0, -1 LSB at typ, slow_cold, fast_hot (codes 2731, 2731, 2730; ideal 2731) | ±33 LSB | all | schematic, conv (build/signoff/v10) | met |
+| ripple (row 3) | 0 LSB at every corner (the rippled conversion gives the clean one's code) | 5 LSB | all | schematic, conv | met |
+| power (row 5) | 0.677 mW, AVDD, mean over the two conversions (167 to 487 us) | 1.5 mW | typ | schematic, conv_typ | met |
+| ota1_gain (row 4) | 113.97 to 116.16 dB, 9 of 9 runs (fast_hot 105 C least) | 90 dB | all, -40/27/105 C | schematic, ota1 | met |
+| ota1_pm (row 4) | at least 64.37 deg (fast_hot 105 C, reset), least of integrate, hold and reset | 55 deg | all, -40/27/105 C | schematic, ota1 | met |
+| ota1_cm_settle (row 4) | 0.489 us, 9 of 9 runs | 2 us | all, -40/27/105 C | schematic, ota1_cm | met |
+| ota2_pm | at least 67.95 deg, 9 of 9 runs | 55 deg | all, -40/27/105 C | schematic, ota2 | met |
+| ota2_cm_settle | 0.489 to 0.989 us | 2 us | all, -40/27/105 C | schematic, ota2_cm | met |
+| ota1_out_cm, ota2_out_cm (review R3) | ota1 1.1963 to 1.2042 V, ota2 1.1962 to 1.2074 V | 1.2 ± 0.1 V | all, -40/27/105 C | schematic, ota1, ota2 | met |
+| offset_raw, offset_raw_sigma (row 2, reported) | mean -325 / -341 / -304 uV, sigma 2,264 / 2,122 / 2,405 uV at typ / slow_cold / fast_hot (20 seeds each; the designed half-unit shift taken off) | reported | all, 20 seeds | schematic, offset | reported |
+| sar_offset_sigma (review R6) | 1.65 mV (mean 0.02 mV) | 7 mV | typ, 20 seeds | schematic, sar_offset | met |
+| q2dac_margin, q2dac_delay (review R2, R13) | margin 502.90 to 503.80 ns; qclk to the code at the switch gates 2.35 to 2.89 ns; q equal to the sign of y2 in every cycle | 100 ns | all | schematic, q2dac | met |
+| coarse_k_typ, coarse_k (review R1) | coarse_k 0 at every corner; coarse_k_typ 0 | 1 code | all / typ | schematic, conv, conv_typ | met |
+| sim_cost_typ (reported) | 10.3 s/us with 8 runs sharing the machine (1,804 Newton iterations per us) | 5 s/us (budget) | typ | conv_typ | missed (stretch row) |
 | offset_cal, inl, noise, model_agree (rows 2, 6, 7) | the model is not built | | | model | pending |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | not built | | | | pending |
-| q2dac_margin (review R2) | 505.8 to 506.7 ns (qclk to the code at the switch gates: 1.3 to 1.4 ns) | 100 ns | all | schematic | met |
-| sar_offset_sigma (review R6) | 1.69 mV, worst corner's sigma of 20 seeds | 7 mV | all, 20 seeds | schematic | met |
-| ota1_out_cm, ota2_out_cm (review R3) | ota1 1.1936 to 1.2040 V, ota2 1.1905 to 1.2064 V where measured; fast_hot runs fail | 1.2 ± 0.1 V | all | schematic | pending |
-| coarse_k_typ, coarse_k (review R1) | not measured: conversion benches stopped | 1 code | | schematic | pending |
 
-The whole converter does convert on transistors: the first 30 us at typical are under "Waveforms" below.
+Also printed by the conversion benches (conv, 2026-12-20): the calibration common mode (review R4) y1 1.1977 to
+1.2021 V and y2 1.2004 to 1.2020 V at the end of the first fine cycle; the stored offset 1018.8 to 1020.5 LSB, of
+which the designed half-unit shift is 1019.6 LSB; m 0.610 for +0.1 V at every corner. Calibration with -1.1, 0
+and +1.1 V on the pins (review R5, bench cal_pins, outside CI): the stored offset is 1019.2 LSB at -1.1 V, 0 V and +1.1 V alike (0 LSB apart; the +1.1 V run at trtol 7, after the same deck at trtol 10 stopped at 3.2 us).
 
 ## Commands
 
     make          # builds the controller for ngspice (d_cosim on Icarus) and converts +0.1 V once at typical on
-                  # transistors after the start-up calibration; prints the code (see "Simulation time")
+                  # transistors after the start-up calibration; prints the code
     make test     # all that CI runs: the controller's smoke bench, then `signoff run` on signoff/zoom.toml
 
 `make test` needs `signoff`, the project's sign-off tool, installed on the machine (with ngspice 45, Icarus
 Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`). `signoff run` ends with one verdict line; only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-`signoff/pending`, which CI prints; it is not a sign-off.
+`signoff/pending`, which CI prints; it is not a sign-off. `make accuracy` runs make's conversion beside the same
+conversion at reltol 1e-4 and trtol 1 (hours) and prints both codes; `make plots` redraws the waveform plots.
 
-## Simulation time
+## Simulation cost
 
-Measured on this machine (8 cores, ngspice 45, one thread a run, several simulations sharing the machine):
+The whole converter is 579 MOSFETs (ngspice's PSP devices from the kit, through OSDI) and the controller on Icarus.
+ngspice counts are stable from machine to machine; seconds are not, and grow about twofold when the 8 cores are
+all busy.
 
-| what | time | run |
-|---|---|---|
-| whole converter on transistors, tt, 3.3 V, 27 C | 51 s of ngspice per us of converter time: about 2.3 h per 160 us conversion | `make plots` (bench conv_start, the first 30 us: 1,532 s), 2026-12-19 |
-| `make` (calibration, then one +0.1 V conversion: 487 us) | about 7 h, estimated from that rate; not run to its end here | |
-| conv_typ and conv (647 us each) | about 9 h each, estimated; CI stops them at their 20-minute limit | |
-| the block benches (ota1, ota1_cm, ota2, ota2_cm, offset, sar_offset, q2dac) | 0.5 to 3 min per run at typical | signoff sim at typ, 2026-12-19 |
-| `make test` (CI): the smoke bench and the full `signoff run` | 55 min 38 s wall, 413 CPU-min on 8 cores (the 30-minute aim is missed); ends SIGNOFF OPEN | `.ci/run` on a clean clone, 2026-12-19 23:03 (the full run of 22:05 took 54 min) |
+| run | converter time | Newton iterations per us | accepted / rejected time points per us | ngspice seconds per us | wall |
+|---|---|---|---|---|---|
+| conv, typ / slow_cold / fast_hot (calibration, +0.1 V, +0.1 V with ripple) | 487 us | 1,694 / 1,663 / 1,634 | 424 / 428 / 419 accepted, 45 to 49 rejected | 9.8 / 9.7 / 9.5 | about 80 min each, 8 runs sharing the machine |
+| conv_typ (calibration, -0.9 V, +0.9 V) | 487 us | 1,804 | 453 / 58 | 10.3 | 84 min, 5 to 8 runs sharing the machine |
+| make (bench one: calibration, +0.1 V) | 327 us | 1,701 | 424 / 50 | 9.7 | 53 min with 8 runs sharing the machine |
+| make accuracy's reference (one_ref: reltol 1e-4, trtol 1) | 327 us | not finished when this table was written | | | 96 min for the first 166 us |
 
-The plan's budget was 4 minutes per conversion (design review R9): the whole converter is about 35 times slower.
-Why, and what was tried, is in the design note "Whole-converter transient: hours, not minutes, per conversion":
-about 740 PSP MOSFETs at about 10 us per evaluation, and about 1,000 time points per us, nearly all of them in
-the 20 ns after each clock edge. The rows that only the whole converter can show (convert_typ, convert, ripple,
-power and the review rows on k) therefore stay on the pending list.
+- Per conversion (160 us): about 270,000 Newton iterations, 26 min of ngspice on a busy machine.
+- Accuracy (`make accuracy`, 2026-12-20): make's run gives 2731 (ideal 2731); the reference at reltol 1e-4 and
+  trtol 1 had stored the same calibration offset (4077 quarter LSB) at 166 us; its code is recorded after CI's run.
+- Missed: the budget of 5 s of ngspice per us (architecture, "Budgets"; 9.5 to 9.8 here) and `make` within 20
+  minutes (53 min here).
+  What was tried and why the truncation-error tolerance stays at 10 is in the design note on whole-converter
+  simulation time.
+- CI: the clean-clone run's time is recorded after that run.
 
 ## Waveforms
 
-The first 30 us on transistors at typical (bench conv_start, schematic with estimated wire loads, tt, 3.3 V,
-27 C; `make plots` writes both pictures from that run): the first calibration conversion samples at 7 us, runs the
-coarse SAR in cycles 1 to 5 (trials 16, 24, 20, 18, 17 on the floating top plates; the latch finds k = 16 for the
-shorted input, which the calibration then forces to 15), and starts the modulator at 14 us with DAC codes 14 and
-17. y1 steps by +150.0 mV (q = 0) and -75.0 mV (q = 1) in every one of the 16 fine cycles run, as the zoomed DAC
-predicts (3 coarse LSB = 225 mV, m = 2/3), y2 integrates half of y1, and q averages 11/16 = 0.69 over those cycles
-against m = 2/3. The output common mode of the first integrator
-at the end of the first fine cycle is 1.1996 V (design review R4).
+The first 30 us on transistors at typical (bench conv_start, signoff sim 2026-12-20, schematic with estimated wire
+loads, tt, 3.3 V, 27 C; `make plots` writes both pictures from that run, with matplotlib installed): the start-up
+calibration samples at 7 us with the pins open and both buses at VREF/2, runs the coarse SAR in cycles 1 to 5 on
+the floating top plates and finds k = 16, and starts the modulator at 14 us with DAC codes 15 and 18. With the
+cdac's half-unit shift, 0 V lies in the middle of that interval: y1 steps by about +-112 mV (half of the 225 mV
+interval), y2 integrates half of y1, and q alternates. The first integrator's output common mode at the end of
+the first fine cycle is 1.1996 V (design review R4). The run took 323 s for 30 us (1,685 Newton iterations and
+422 time points per us).
 
 ![coarse SAR](doc/conv_start_sar.png)
 ![fine cycles](doc/conv_start_fine.png)
-

@@ -4,3 +4,4 @@
 - Cause: four 0.5/2 um inverter stages give ~0.8 ns each.
 - Fix: L = 3 um in the first four stages of each line (delay ~ L^2): p1b lag 6.8 ns typ, 6.3 ns slow_cold, 7.6 ns fast_hot.
 - Note: the hv devices are slowest at fast_hot (105 C mobility loss outweighs ff), so fast_hot does not give the shortest gaps here.
+- Superseded: phase_gen now decodes every phase from one delay line and has no non-overlap loop (note "Changes to the plan's ports and timing"); this note is about the first phase_gen.

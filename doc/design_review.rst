@@ -86,7 +86,7 @@ run; *minor*, a figure off by less than its margin.
        cost cut as in the design note on whole-converter simulation time.
      - README, "Simulation cost" and "CI time".
      - each whole-converter bench is 487 us, 80 to 84 min at 9.5 to 10.3 s of ngspice per us with 8 runs
-       sharing the machine (signoff sim, 2026-12-20); the clean-clone CI time is in the README.
+       sharing the machine (signoff sim, 2026-12-20); the clean-clone CI run took 81 min (2026-12-20).
    * - R10
      - ota1 at fast_hot 105 C: one operating point for all copies fails, the bench prints -999.
      - major
@@ -107,7 +107,8 @@ run; *minor*, a figure off by less than its margin.
      - Settled means within 10 mV of VREF, otherwise 999.
      - fault ``ota1_cmfb_tied`` (CMFB sense tied off) must fail ``ota1_cm_settle``.
      - the patched copy: output CM 0.082, 0.699 and 1.301 V at -40, 27 and 105 C, settle_us = 999 in all three
-       (signoff sim on a patched copy, 2026-12-20, schematic).
+       (signoff sim on a patched copy, typ, 2026-12-20, schematic); in the clean-clone CI run 999 in 8 of 9 runs,
+       the copy at fast_hot -40 C stopped numerically at 15.6 ns, so the fault is a listed miss.
    * - R13
      - q2dac alternates y2 every cycle and checks timing only; the quantizer's memory unknown.
      - major

@@ -65,7 +65,7 @@ transient, which failed and was removed.
 | sar_offset_sigma (review R6) | 1.65 mV (mean 0.02 mV) | 7 mV | typ, 20 seeds | schematic, sar_offset | met |
 | q2dac_margin, q2dac_delay (review R2, R13) | margin 502.90 to 503.80 ns; qclk to the code at the switch gates 2.35 to 2.89 ns; q equal to the sign of y2 in every cycle | 100 ns | all | schematic, q2dac | met |
 | coarse_k_typ, coarse_k (review R1) | coarse_k 0 at every corner; coarse_k_typ 0 | 1 code | all / typ | schematic, conv, conv_typ | met |
-| sim_cost_typ (reported) | 10.3 s/us with 8 runs sharing the machine (1,804 Newton iterations per us) | 5 s/us (budget) | typ | conv_typ | missed (stretch row) |
+| sim_cost_typ (reported) | 10.3 s/us with 8 runs sharing the machine, 9.8 s/us in the CI run (1,804 Newton iterations per us) | 5 s/us (budget) | typ | conv_typ | missed (stretch row) |
 | offset_cal, inl, noise, model_agree (rows 2, 6, 7) | the model is not built | | | model | pending |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | not built | | | | pending |
 
@@ -97,16 +97,22 @@ all busy.
 | conv, typ / slow_cold / fast_hot (calibration, +0.1 V, +0.1 V with ripple) | 487 us | 1,694 / 1,663 / 1,634 | 424 / 428 / 419 accepted, 45 to 49 rejected | 9.8 / 9.7 / 9.5 | about 80 min each, 8 runs sharing the machine |
 | conv_typ (calibration, -0.9 V, +0.9 V) | 487 us | 1,804 | 453 / 58 | 10.3 | 84 min, 5 to 8 runs sharing the machine |
 | make (bench one: calibration, +0.1 V) | 327 us | 1,701 | 424 / 50 | 9.7 | 53 min with 8 runs sharing the machine |
-| make accuracy's reference (one_ref: reltol 1e-4, trtol 1) | 327 us | not finished when this table was written | | | 96 min for the first 166 us |
+| make accuracy's reference (one_ref: reltol 1e-4, trtol 1) | 327 us | 5,493 | 1,329 / 393 | 32.3 | 3 h 12 min, 8 runs sharing the machine |
 
 - Per conversion (160 us): about 270,000 Newton iterations, 26 min of ngspice on a busy machine.
-- Accuracy (`make accuracy`, 2026-12-20): make's run gives 2731 (ideal 2731); the reference at reltol 1e-4 and
-  trtol 1 had stored the same calibration offset (4077 quarter LSB) at 166 us; its code is recorded after CI's run.
-- Missed: the budget of 5 s of ngspice per us (architecture, "Budgets"; 9.5 to 9.8 here) and `make` within 20
+- Accuracy (`make accuracy`, 2026-12-20): 2731 at the benches' settings and 2731 at reltol 1e-4 and trtol 1
+  (ideal 2731): 0 LSB apart, with the same stored calibration offset (1019.2 LSB).
+- Missed: the budget of 5 s of ngspice per us (architecture, "Budgets"; 9.5 to 10.3 here) and `make` within 20
   minutes (53 min here).
   What was tried and why the truncation-error tolerance stays at 10 is in the design note on whole-converter
   simulation time.
-- CI: the clean-clone run's time is recorded after that run.
+- CI: the clean-clone run of commit a09ed7b (`.ci/run` with an empty HOME, 2026-12-20) took 4,881 s (81 min:
+  within 90 minutes; the 30-minute aim is missed), with every whole-converter bench run to its end at every corner
+  and the figures above. It ended SIGNOFF FAIL on one planted fault alone: ota1_cmfb_tied was caught in 8 of 9
+  runs, but its patched copy stopped numerically at fast_hot -40 C, so signoff counted no catch. That fault is
+  now a listed miss on `signoff/pending` (a row under `zoom:faults`). CI was not run again after that change:
+  `signoff run --only faults` reruns the whole clean specification first (81 min), which did not fit; the faults
+  check's verdict with the new row is therefore not shown by a run.
 
 ## Waveforms
 

@@ -13,3 +13,6 @@
     pm_deg = -999 in all three. The old formula would have printed 344.8 and 343.9 deg for hold and reset at 27 C.
   - tests/faults/ota1_cmfb_tied.patch (CMFB pair's sense input on vcm): output CM at 5.99 us 0.082, 0.699 and
     1.301 V at -40, 27 and 105 C; settle_us = 999 in all three.
+- Open: in the clean-clone CI run of 2026-12-20 the ota1_cmfb_tied copy printed settle_us = 999 in 8 of 9 runs;
+  at fast_hot -40 C it stopped with "timestep too small" at 15.6 ns of power-up, which signoff counts as no catch.
+  The fault is on the pending list until its copy runs through there.

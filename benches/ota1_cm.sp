@@ -18,6 +18,9 @@ XMp2 out mid avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1
 * supplies, reference and bias ramp from 0 V: the circuit's DC solution is all nodes at 0 V
 VDDS avdds 0 PWL(0 0 50n {vdd})
 RDD avdds avdd 1
+* supply decoupling: with device capacitance alone on avdd, the planted open CM loop's output slew stopped
+* ngspice at power-up (timestep too small at node avdd, ff, -40 C)
+XCDD avdd 0 cap_cmim w=40u l=40u
 VREFS vrefs 0 PWL(0 0 50n 1.2)
 RREF vrefs vcm 10
 IBS avdd ibias PWL(0 0 50n 10u)

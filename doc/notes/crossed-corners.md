@@ -93,9 +93,13 @@ phase_gen 31 to 49 s, cdac 72 to 101 s.
 - Fix (applied after these runs): in ota2.sp, y1 from two sources at 1.2005 and 1.1995 V. ota2_cm already drives 1.25 and 1.15 V.
   Trial ota2_ns, fs_cold: out_cm 1.1994 V, A0 109.96 dB, pm 112.31 deg, 51.2 uA. In ota1_cm.sp no bench node can
   unbalance the quantizer, because y1 and y2 come from the integrators in reset. method=trap is no fix (see above).
-  The fix stays open. Two candidates, neither run: make y1 unequal by a few uV through a kit element, or hold
-  qclk low as the AC copy does. Holding qclk low drops the latch's kickback from the CM test, so it makes the bench
-  weaker.
+  Two candidates were not run: make y1 unequal by a few uV through a kit element, or hold qclk low as the AC copy
+  does (which drops the latch's kickback from the CM test and makes the bench weaker).
+- Fix (benches/ota1_cm.sp, later the same day): 2.4 pF of kit MIM decoupling on avdd, which had device capacitance
+  alone behind its 1 ohm source; it was added for the planted ota1_cmfb_tied fault, which stopped the same way at
+  power-up (note on the OTA benches). ota1_cm then gives 0.489 us at every crossing and temperature of this note,
+  ss_rc_bcs at -40 C included, and at the three locked corners (signoff sim on zz_cross.toml, 2026-12-20,
+  schematic).
 - Also: when the transient stops, ota2 prints `ota2_ua = 0` (a failed `meas`, no guard). It has no row; it now
   prints 999 (guard before the measure).
 

@@ -13,6 +13,12 @@
     pm_deg = -999 in all three. The old formula would have printed 344.8 and 343.9 deg for hold and reset at 27 C.
   - tests/faults/ota1_cmfb_tied.patch (CMFB pair's sense input on vcm): output CM at 5.99 us 0.082, 0.699 and
     1.301 V at -40, 27 and 105 C; settle_us = 999 in all three.
-- Open: in the clean-clone CI run of 2026-12-20 the ota1_cmfb_tied copy printed settle_us = 999 in 8 of 9 runs;
-  at fast_hot -40 C it stopped with "timestep too small" at 15.6 ns of power-up, which signoff counts as no catch.
-  The fault is on the pending list until its copy runs through there.
+- Seen in the clean-clone CI run of 2026-12-20: the ota1_cmfb_tied copy printed settle_us = 999 in 8 of 9 runs;
+  at fast_hot -40 C it stopped with "timestep too small" at 15.6 ns of power-up (trouble with node avdd), which
+  signoff counts as no catch.
+- Cause: the bench's avdd had device capacitance alone behind its 1 ohm source. With the CM loop open the outputs
+  slew to a rail during the supply ramp, and the step control found no step that held avdd.
+- Fix (benches/ota1_cm.sp): 2.4 pF of kit MIM decoupling on avdd. Runs of 2026-12-20 (signoff sim, schematic,
+  three corners at -40, 27 and 105 C): the patched copy prints settle_us = 999 in 9 of 9 (output CM 0.026 to
+  1.439 V at 5.99 us); the clean bench 0.489 us in 9 of 9 (CM error -3.7 to +4.1 mV), and 0.489 us at all eleven
+  crossed corners of the note on crossed corners, ss_rc_bcs at -40 C included.

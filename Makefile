@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 
 CTRL_SRC := rtl/zoom_ctrl.sv sim/zoom_ctrl_cosim.sv
 
-.PHONY: all ctrl one accuracy plots test ctrl-smoke signoff clean
+.PHONY: all ctrl layout one accuracy plots test ctrl-smoke signoff clean
 
 all: one
 
@@ -15,15 +15,23 @@ $(BUILD)/ctrl: $(CTRL_SRC)
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $(CTRL_SRC)
 
+# int1 drawn from the kit's PCells (build/gds/int1.gds; the ota1 core alone in build/gds/ota1.gds)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout: $(BUILD)/gds/int1.gds
+$(BUILD)/gds/int1.gds: layout/int1.py layout/int1_caps.py
+	@mkdir -p $(BUILD)/gds
+	klayout -zz -r layout/int1.py
+
 # one +0.1 V conversion at typical on transistors, after the start-up calibration
-one: ctrl
+one: ctrl layout
 	@mkdir -p $(BUILD)
 	signoff sim signoff/zoom.toml one --corner typ | tee $(BUILD)/one.log
 	@sed -nE 's/^one typ:.*(code_conv1=-?[0-9]+).*/\1/p' $(BUILD)/one.log | grep . || { echo "make: the conversion printed no code"; exit 1; }
 
 # the same conversion at the benches' settings and at gear, reltol 1e-4, trtol 1, side by side (the reference takes
 # hours); both codes and their difference in LSB
-accuracy: ctrl
+accuracy: ctrl layout
 	@mkdir -p $(BUILD)
 	signoff sim signoff/zoom.toml one one_ref --corner typ -j 2 | tee $(BUILD)/accuracy.log
 	@a=$$(sed -nE 's/^one typ:.*code_conv1=(-?[0-9]+).*/\1/p' $(BUILD)/accuracy.log); \
@@ -33,7 +41,7 @@ accuracy: ctrl
 	 echo "difference: $$((a - b)) LSB"
 
 # the datasheet's waveform plots: the first 30 us at typical on transistors (about an hour), then doc/plots.py
-plots: ctrl
+plots: ctrl layout
 	signoff sim signoff/zoom.toml conv_start --corner typ | tee $(BUILD)/conv_start.log
 	$(PYTHON) doc/plots.py $(BUILD)/signoff/zoom.sim.conv_start/spec/conv_start/typ
 
@@ -46,7 +54,7 @@ $(BUILD)/tb_ctrl: rtl/zoom_ctrl.sv tests/ctrl/tb_zoom_ctrl.sv
 	iverilog -g2012 -o $@ $^
 
 # sign-off: every configuration in signoff/; only SIGNOFF PASS is signed off, SIGNOFF OPEN lists what is pending
-signoff: ctrl
+signoff: ctrl layout
 	@set -o pipefail; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; \

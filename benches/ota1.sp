@@ -162,7 +162,12 @@ CARp afn arp 1f
 CARn afp arn 1f
 RARp arp ay1p 1e9
 RARn arn ay1n 1e9
+* the copy's inner nodes near their solution: with the drawn int1 in the transient circuit, the op of the integrate
+* configuration failed at ff, 27 C (gmin and source stepping) without them
 .nodeset v(arp)=1.2 v(arn)=1.2 v(ay1p)=1.2 v(ay1n)=1.2 v(afp)=1.2 v(afn)=1.2 v(agp)=1.2 v(agn)=1.2 v(xao.cmfb)=1.2
++ v(xao.x1p)=0.81 v(xao.x1n)=0.81 v(xao.fp)=0.26 v(xao.fn)=0.26 v(xao.tail)=1.88 v(xao.vbn)=0.8 v(xao.vbnc)=1.05
++ v(xao.cmt)=0.49 v(xao.pp)={vdd-0.69} v(xao.pn)={vdd-0.69} v(xao.vcmp)={vdd-1.12} v(xao.vcmd)={vdd-1.12}
++ v(xao.vbpc)={vdd-1.88}
 
 .control
 set num_threads=1

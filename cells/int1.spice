@@ -15,7 +15,7 @@ XS2p topp p2t gn vss sg13_hv_nmos w=1u l=0.45u ng=1 $ p2t: P top plate to OTA in
 XS2n topn p2t gp vss sg13_hv_nmos w=1u l=0.45u ng=1 $ p2t: N top plate to OTA inp
 XRp gn rst outp vss sg13_hv_nmos w=1u l=0.45u ng=1 $ rst: shorts Ci1 (P side), OTA in unity feedback
 XRn gp rst outn vss sg13_hv_nmos w=1u l=0.45u ng=1 $ rst: shorts Ci1 (N side)
-* Ci1: top plate (PLUS, Metal3) on the virtual ground, bottom plate on the driven output
+* Ci1: top plate (PLUS, TopMetal1) on the virtual ground, bottom plate (Metal5) on the driven output
 XCIp0 gn outp cap_cmim w=7.25u l=7.25u $ Ci1 unit 80 fF (1.5 fF/um2 + perimeter)
 XCIp1 gn outp cap_cmim w=7.25u l=7.25u $ Ci1 unit 80 fF (1.5 fF/um2 + perimeter)
 XCIp2 gn outp cap_cmim w=7.25u l=7.25u $ Ci1 unit 80 fF (1.5 fF/um2 + perimeter)

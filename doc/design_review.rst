@@ -3,9 +3,9 @@ Design review table
 
 We keep every review finding here: the design review of the plan (R1 to R9), the review of the first build (R10
 to R13 and its lesser points) and the second review's cases. Each entry gives the failing case, its severity, the
-fix or the reason for none, the test or run that shows it, and the figure with the run that made it. "Schematic"
-means transistors with estimated wire loads; nothing is drawn yet. Rows named in backquotes are rows of
-``signoff/zoom.toml``.
+fix or the reason for none, the test or run that shows it, and the figure with the run that made it, and the
+findings met when int1 was drawn. "Schematic" means transistors with estimated wire loads; "extracted" means
+Magic's capacitance extraction of the drawn int1. Rows named in backquotes are rows of ``signoff/zoom.toml``.
 
 Severity: *critical*, a wrong code or a check that cannot fail; *major*, a limit at risk or a bench that cannot
 run; *minor*, a figure off by less than its margin.
@@ -157,3 +157,43 @@ run; *minor*, a figure off by less than its margin.
      - k = 16 in every calibration run; stored offset 1018.8 to 1020.5 LSB at typ, slow_cold and fast_hot, of
        which the designed shift is 1019.6 LSB (conv, signoff sim, 2026-12-20, schematic); +0.1 V converts with
        k = 17 and an error of 0 or -1 LSB after it.
+   * - drawn 1
+     - A fault patched into cells/ota1.spice does not reach a drawn int1, which is simulated from its GDS: the
+       CMFB fault would go uncaught once int1's layout key is set.
+     - major
+     - ``ota1_cmfb_tied`` ties the sense input in the schematic and in the layout script alike (LVS still matches)
+       and rebuilds the layout; ``ota1_miller_cut`` stays in the schematic, which the ota1 bench's AC copies use.
+     - faults ``ota1_cmfb_tied``, ``ota1_miller_cut``.
+     - ota1_cmfb_tied: settle_us = 999 in 9 of 9 runs on the extracted int1 (trial run, 2026-12-20) and on the
+       schematic; ota1_miller_cut: pm_deg = -999 in 9 of 9 (signoff sim on patched copies, 2026-12-20).
+   * - drawn 2
+     - The ota1 bench's AC operating points depend on the transient circuit solved with them: with the extracted
+       int1 the integrate configuration found no op at fast_hot 27 C and ran to the time limit.
+     - major
+     - Nodesets on the AC copy's inner nodes.
+     - ota1 bench, nine runs.
+     - every configuration solves in 9 of 9 runs on the schematic and on the extracted int1; the schematic's
+       figures unchanged, least pm 64.3665 deg (signoff sim, 2026-12-20).
+   * - drawn 3
+     - Row 4's margin on the extracted ota1 core is about 7 deg lower than on the schematic, and the AC copies'
+       operating points do not solve on it at three of nine corners and temperatures.
+     - major
+     - None yet: the AC copies keep the schematic core; pending ``ota1-ac-extracted``.
+     - ota1 bench with the extracted core (trial runs).
+     - pm 57.0 deg at fast_hot 105 C on the extracted core against 64.4 deg on the schematic (trial runs,
+       2026-12-20).
+   * - drawn 4
+     - p1t and p2t couple unequally into topp and topn in the Ci1 cell (their gate lines are not mirrored): about
+       100 uV of offset per cycle; 26 fF across each Ci1 lowers the gain to 0.99.
+     - minor
+     - Not mended: the calibration takes the offset out and the gain is within int1_gain's 2 %; the fix is to
+       mirror the switches' gate lines.
+     - int1_gain (signoff/int1.toml); note on int1's extracted gain and offset.
+     - gain 0.98997 to 0.99177, offset 83 to 120 uV per cycle (signoff run signoff/int1.toml, 2026-12-20,
+       extracted).
+   * - drawn 5
+     - On the extracted int1 the conversion bench stops at slow_cold ("timestep too small" at 321 us).
+     - major
+     - None within the session: ``signoff/zoom.toml`` keeps int1's schematic; pending ``int1-in-converter``.
+     - conv and conv_typ on the extracted int1 (trial runs).
+     - typ and fast_hot +0.1 V: 2730 (ideal 2731); conv_typ -0.9 V: -24577 (trial runs, 2026-12-20, extracted).

@@ -43,8 +43,9 @@ test and figure is in the design review table; each design failure met on the wa
 
 Figures from `signoff sim` runs of 2026-12-20 on the committed netlists (runs named in each row; `signoff run` in CI
 runs the same decks, and ngspice gives the same figures for the same netlist), every block as transistors on the
-schematic with estimated wire loads: nothing is drawn or extracted yet, nothing comes from a model yet. "Pending"
-rows are on `signoff/pending` with their reasons. The conv_typ figures come from a `signoff sim` run of a scratch
+schematic with estimated wire loads; nothing comes from a model yet. int1 is drawn and checked on its own (see
+"Layout"), but these rows still simulate its schematic. "Pending" rows are on `signoff/pending` with their
+reasons. The conv_typ figures come from a `signoff sim` run of a scratch
 copy of the conv_typ deck that differs from the committed deck only in comments and in a last `echo` after the
 transient, which failed and was removed.
 
@@ -57,7 +58,8 @@ transient, which failed and was removed.
 | power (row 5) | 0.677 mW, AVDD, mean over the two conversions (167 to 487 us) | 1.5 mW | typ | schematic, conv_typ | met |
 | ota1_gain (row 4) | 113.97 to 116.16 dB, 9 of 9 runs (fast_hot 105 C least) | 90 dB | all, -40/27/105 C | schematic, ota1 | met |
 | ota1_pm (row 4) | at least 64.37 deg (fast_hot 105 C, reset), least of integrate, hold and reset | 55 deg | all, -40/27/105 C | schematic, ota1 | met |
-| ota1_cm_settle (row 4) | 0.489 us, 9 of 9 runs | 2 us | all, -40/27/105 C | schematic, ota1_cm | met |
+| ota1_cm_settle (row 4) | 0.489 us, 9 of 9 runs (0.989 to 1.489 us on the extracted int1, trial run, not in CI) | 2 us | all, -40/27/105 C | schematic, ota1_cm | met |
+| int1_gain (signoff/int1.toml) | 0.99096 / 0.99177 / 0.98997 at typ / slow_cold / fast_hot (schematic 0.99999) | 0.98 to 1.02 | all | extracted, int1_gain | met |
 | ota2_pm | at least 67.95 deg, 9 of 9 runs | 55 deg | all, -40/27/105 C | schematic, ota2 | met |
 | ota2_cm_settle | 0.489 to 0.989 us | 2 us | all, -40/27/105 C | schematic, ota2_cm | met |
 | ota1_out_cm, ota2_out_cm (review R3) | ota1 1.1963 to 1.2042 V, ota2 1.1962 to 1.2074 V | 1.2 ± 0.1 V | all, -40/27/105 C | schematic, ota1, ota2 | met |
@@ -74,14 +76,44 @@ Also printed by the conversion benches (conv, 2026-12-20): the calibration commo
 which the designed half-unit shift is 1019.6 LSB; m 0.610 for +0.1 V at every corner. Calibration with -1.1, 0
 and +1.1 V on the pins (review R5, bench cal_pins, outside CI): the stored offset is 1019.2 LSB at -1.1 V, 0 V and +1.1 V alike (0 LSB apart; the +1.1 V run at trtol 7, after the same deck at trtol 10 stopped at 3.2 us).
 
+## Layout
+
+The first integrator (ota1, its six switches and the two Ci1 arrays) is drawn by `layout/int1.py` from the kit's
+PCells (`make layout`; the Ci1 arrays and switches come from its module `layout/int1_caps.py`) and signed off on
+its own by `signoff/int1.toml` (kind analog). Picture written by `layout/int1_png.py` from the GDS.
+
+![int1 layout](doc/int1_layout.png)
+
+- Ci1 at the top: one 8 x 8 array of 80 fF units in columns P N N P N P P N (both centroids on the axis, equal
+  second moments), a ring of 36 dummy units, the switches above it. The ota1 core below, mirror-symmetric about
+  the same axis (P left, N right): the input pair in two rows ABBAAB / BAABBA in its own well on tail with a shorted
+  dummy at each row end, matched pairs and the ib mirror interdigitated, every row in a tap ring on its rail.
+- No general router: straight Metal3 tracks in channels between rows and Metal4 trunks at x positions the script
+  lists; the script checks its own metal for shorts before it writes the GDS.
+
+| check (signoff run signoff/int1.toml, 2026-12-20) | int1 | ota1 core |
+|---|---|---|
+| DRC (kit's KLayout deck) | no violation | no violation |
+| LVS (Magic, netgen) | 140 devices and 14 ports match | 70 devices and 11 ports match |
+| area | 35,304 um2 (102.3 x 345.1 um) | 18,762 um2 |
+| wiring capacitance (extracted, C only) | 1,260.5 fF | 1,008.3 fF |
+| int1_gain (extracted) | 0.98997 to 0.99177 | |
+| planted open (`int1_layout_open`, a tail via left out) | LVS fails: caught | |
+
+Extraction shows 26 fF from each virtual ground to its output across Ci1 (gain 0.99) and an offset of about 100 uV
+per cycle from the unequal coupling of p1t and p2t into topp and topn (the switches' gate lines are not mirrored);
+the calibration takes the offset out. With the drawn int1 in the converter the conv bench stopped at slow_cold, so
+`signoff/zoom.toml` still simulates int1's schematic (pending: int1-in-converter; notes on the drawn int1).
+
 ## Commands
 
     make          # builds the controller for ngspice (d_cosim on Icarus) and converts +0.1 V once at typical on
                   # transistors after the start-up calibration; prints the code
-    make test     # all that CI runs: the controller's smoke bench, then `signoff run` on signoff/zoom.toml
+    make test     # all that CI runs: the controller's smoke bench, int1's layout, then `signoff run` on
+                  # signoff/zoom.toml and signoff/int1.toml
 
 `make test` needs `signoff`, the project's sign-off tool, installed on the machine (with ngspice 45, Icarus
-Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`). `signoff run` ends with one verdict line; only
+Verilog 13, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`). `signoff run` ends with one verdict line; only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 `signoff/pending`, which CI prints; it is not a sign-off. `make accuracy` runs make's conversion beside the same
 conversion at reltol 1e-4 and trtol 1 (hours) and prints both codes; `make plots` redraws the waveform plots.

@@ -128,7 +128,9 @@ Each trial is also run at the three locked corners: signoff sim on zz_cross.toml
   "timestep too small" at 4.619 us (node clkd, the DVDD clock input, at a falling clock edge). The unchanged cells
   at slow_cold ran through (margin 503.80 ns, same deck and same day). With 261 fF at -39 C, slow_cold ran through
   (margin 507.09 ns, q_wrong = 0). The stop looks numerical, like the others in this note. Until it is explained,
-  the 261 fF fix is not shown.
+  the 261 fF fix is not shown. A second trial on a copy of commit 406599e with only XC1 and XC2 changed (signoff
+  sim q2dac, 2026-12-20) stopped the same way at slow_cold (4.61876 us, node clkd); typ and fast_hot gave margins
+  of 505.72 and 505.29 ns, q_wrong = 0.
 
 ## Keeping the crossings as rows (proposals for signoff/zoom.toml)
 - A [[corner]] added to zoom.toml would hold every row there, the whole-converter rows included. So the sf and fs

@@ -67,7 +67,7 @@ transient, which failed and was removed.
 | sar_offset_sigma (review R6) | 1.65 mV (mean 0.02 mV) | 7 mV | typ, 20 seeds | schematic, sar_offset | met |
 | q2dac_margin, q2dac_delay (review R2, R13) | margin 502.90 to 503.80 ns; qclk to the code at the switch gates 2.35 to 2.89 ns; q equal to the sign of y2 in every cycle | 100 ns | all | schematic, q2dac | met |
 | coarse_k_typ, coarse_k (review R1) | coarse_k 0 at every corner; coarse_k_typ 0 | 1 code | all / typ | schematic, conv, conv_typ | met |
-| sim_cost_typ (reported) | 10.3 s/us with 8 runs sharing the machine, 9.8 s/us in the CI run (1,804 Newton iterations per us) | 5 s/us (budget) | typ | conv_typ | missed (stretch row) |
+| sim_cost_typ (reported) | 10.3 s/us with 8 runs sharing the machine, 8.5 s/us in the CI run of 83e5b11 (1,804 Newton iterations per us) | 5 s/us (budget) | typ | conv_typ | missed (stretch row) |
 | offset_cal, inl, noise, model_agree (rows 2, 6, 7) | the model is not built | | | model | pending |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | not built | | | | pending |
 
@@ -138,13 +138,12 @@ all busy.
   minutes (53 min here).
   What was tried and why the truncation-error tolerance stays at 10 is in the design note on whole-converter
   simulation time.
-- CI: the clean-clone run of commit a09ed7b (`.ci/run` with an empty HOME, 2026-12-20) took 4,881 s (81 min:
-  within 90 minutes; the 30-minute aim is missed), with every whole-converter bench run to its end at every corner
-  and the figures above. It ended SIGNOFF FAIL on one planted fault alone: ota1_cmfb_tied was caught in 8 of 9
-  runs, but its patched copy stopped numerically at fast_hot -40 C, so signoff counted no catch. That fault is
-  now a listed miss on `signoff/pending` (a row under `zoom:faults`). CI was not run again after that change:
-  `signoff run --only faults` reruns the whole clean specification first (81 min), which did not fit; the faults
-  check's verdict with the new row is therefore not shown by a run.
+- CI: the clean-clone run of commit 83e5b11 (`.ci/run` with an empty HOME, 2026-12-20) took 4,325 s (72 min:
+  within 90 minutes; the 30-minute aim is missed). signoff/int1.toml ended SIGNOFF PASS; signoff/zoom.toml ended
+  SIGNOFF OPEN with 15 of 24 rows met (only the model, logic and flow rows open), every whole-converter bench run
+  to its end at every corner, and both planted OTA faults caught (faults 2 of 2). Its conversion figures equal
+  those above; conv_typ cost 8.5 s/us there (1,804 Newton iterations, 453 time points per us; conv 7.8 to 8.1 s/us,
+  1,634 to 1,694 iterations per us). The commit after it changes this README and a design note only.
 
 ## Waveforms
 

@@ -46,8 +46,12 @@
 | ota1_cm | 0.989 to 1.489 us, CM error -3.5 to +5.2 mV at 5.99 us, 9 of 9 runs | 0.489 us |
 | ota1 (transient) | out_cm 1.1966 to 1.2053 V | 1.1963 to 1.2042 V |
 | offset, 20 seeds | mean +224 / +243 / +203 uV, sigma 1,593 / 1,536 / 1,642 uV at typ / slow_cold / fast_hot | mean -325 / -341 / -304, sigma 2,264 / 2,122 / 2,405 uV |
-| conv | typ 2730, fast_hot 2730; slow_cold stopped at 321 us | 2731, 2731, 2730 |
-| conv_typ | -0.9 V: -24577 | -24576 |
+| conv | +0.1 V: typ 2730, fast_hot 2730, ripple 0 LSB at both; slow_cold stopped at 321 us | 2731, 2731, 2730; ripple 0 |
+| conv_typ | -0.9 V: -24577 (-1 LSB), +0.9 V: 24576 (0 LSB); power 0.677 mW | -24576, 24577; 0.677 mW |
+| cost (MOSFETs; s, Newton iterations and time points per us) | conv_typ 640; 11.7 s, 1,805, 453; conv 10.6 to 10.7 s, 1,640 to 1,676, 419 to 423 | 579; 10.3 s, 1,804, 453 (same load) |
+
+The cost per us grows by 10 to 14 % with the extra devices; the iterations and time points per us hardly move.
+Seconds are from runs sharing the machine with up to nine others.
 
 The offset's mean moves by about +0.55 mV with the coupling of p1t and p2t into the top plates (note on int1's
 extracted gain and offset); its sigma falls, which we have not explained: the extraction splits every device into

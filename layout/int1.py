@@ -4,6 +4,7 @@ import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
+import int1_caps  # Ci1 arrays and switches
 OUT = os.path.join(ROOT, "build", "gds")
 
 # ---- LAYERS ----
@@ -443,11 +444,6 @@ def draw_int1(top, core, trunks, chan, where):
     """The Ci1 cell above the core, its bottom stubs down to the top channel, vcm and vss around its sides."""
     global cell
     cell = top
-    try:
-        import int1_caps
-    except ImportError:
-        print("int1: layout/int1_caps.py not there yet: the core alone")
-        return None
     caps = int1_caps.draw_caps(ly)
     pins = caps_pins(caps)
     last = len(ROWS) - 1
@@ -501,8 +497,7 @@ def build(name):
         pins = draw_int1(top, core, trunks, chan, where)
         ports(top, trunks, chan, where, ["outp", "outn", "vcm", "ib", "en", "ph1", "ph2", "avdd", "vss"])
         for n in ["topp", "topn", "p1t", "p2t", "rst"]:
-            if pins and n in pins:
-                label("Metal2", n, pins[n][0], pins[n][1], top)
+            label("Metal2", n, pins[n][0], pins[n][1], top)
     bad = check()
     ly.write(os.path.join(OUT, name + (".gds" if bad == 0 else "_shorts.gds")))
     print("%s: %d shorts, %.1f x %.1f um" % (name, bad, top.dbbox().width(), top.dbbox().height()))

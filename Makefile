@@ -53,14 +53,21 @@ $(BUILD)/tb_ctrl: rtl/zoom_ctrl.sv tests/ctrl/tb_zoom_ctrl.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
-# sign-off: every configuration in signoff/; only SIGNOFF PASS is signed off, SIGNOFF OPEN lists what is pending
+# sign-off: every configuration in signoff/, side by side (the whole converter sets the time; int1's checks fit
+# beside it); only SIGNOFF PASS is signed off, SIGNOFF OPEN lists what is pending
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: ctrl layout
-	@set -o pipefail; for cfg in signoff/*.toml; do \
-	  case $$cfg in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$cfg"; \
-	  signoff run $$cfg 2>&1 | tee $(BUILD)/signoff-$$(basename $$cfg .toml).log || exit 1; \
-	  tail -n 1 $(BUILD)/signoff-$$(basename $$cfg .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	@for cfg in $(CONFIGS); do \
+	  log=$(BUILD)/signoff-$$(basename $$cfg .toml).log; \
+	  echo "== signoff run $$cfg (log $$log)"; \
+	  { signoff run $$cfg > $$log 2>&1; echo "exit $$?" >> $$log; } & \
+	done; wait
+	@status=0; for cfg in $(CONFIGS); do \
+	  log=$(BUILD)/signoff-$$(basename $$cfg .toml).log; \
+	  echo "== signoff run $$cfg"; sed '$$d' $$log; \
+	  tail -n 2 $$log | head -n 1 | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; \
+	  tail -n 1 $$log | grep -qx 'exit 0' || status=1; \
+	done; exit $$status
 
 test: ctrl-smoke signoff
 	@echo "pending items (signoff/pending):"; cat signoff/pending

@@ -33,7 +33,7 @@ Ren ens end 1k
 Vrsts rsts 0 PWL(0 0 50n {dvdd} 1.13u {dvdd} 1.132u 0)
 Rrst rsts rstd 1k
 Xlclki clkd_i clkd dvdd 0 sg13g2_inv_1
-Xlclk clkd clkd_i clk_h avdd 0 ls_up
+Xlclk clkd clkd_i clk_h avdd 0 ls_clk
 Xlm0i m0d_i m0d dvdd 0 sg13g2_inv_1
 Xlm0 m0d m0d_i m0_h avdd 0 ls_up
 Xlm1i m1d_i m1d dvdd 0 sg13g2_inv_1

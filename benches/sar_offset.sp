@@ -30,7 +30,7 @@ Rm2 m2s m2d 1k
 Vhi his 0 PWL(0 0 50n {dvdd})
 Rhi his hid 1k
 Xlclki clkd_i clkd dvdd 0 sg13g2_inv_1
-Xlclk clkd clkd_i clk_h avdd 0 ls_up
+Xlclk clkd clkd_i clk_h avdd 0 ls_clk
 Xlm0i m0d_i m0d dvdd 0 sg13g2_inv_1
 Xlm0 m0d m0d_i m0_h avdd 0 ls_up
 Xlm1i m1d_i m1d dvdd 0 sg13g2_inv_1

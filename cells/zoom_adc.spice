@@ -1,3 +1,17 @@
+* REGISTER OUTPUT
+* Q and Q_N of one controller register at DVDD levels with 1 ns edges, the flip-flop's own drive. d_cosim passes at
+* most 32 bits, so Q_N is formed here in the event domain; buffer and inverter take the same 1 ps, so both edges
+* start together.
+.subckt register_out d q qn
+Abuf d d_q register_buffer
+Ainv d d_qn register_inverter
+Aq [d_q] [q] register_dvdd
+Aqn [d_qn] [qn] register_dvdd
+.ends register_out
+.model register_buffer d_buffer(rise_delay=1p fall_delay=1p)
+.model register_inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model register_dvdd dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
+
 .subckt zoom_adc INP INN VREF IBIAS CLK RST_N AVDD DVDD VSS
 
 * CONTROLLER
@@ -7,50 +21,47 @@ Aadc [CLK RST_N sarq_d qq_d] [dclk drstn dsarq dqq] adc_dvdd
 .model adc_dvdd adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.1n fall_delay=0.1n)
 Actrl [dclk drstn dsarq dqq] [dm2 dm1 dm0 da5 da4 da3 da2 da1 da0 db5 db4 db3 db2 db1 db0 dcal den drst ddrdy]
 + zoom_ctrl_cosim
-* register outputs to DVDD levels with 1 ns edges: the flip-flops' own drive
-Adac [dm2 dm1 dm0 da5 da4 da3 da2 da1 da0 db5 db4 db3 db2 db1 db0 dcal den drst ddrdy]
-+ [m2_r m1_r m0_r a5_r a4_r a3_r a2_r a1_r a0_r b5_r b4_r b3_r b2_r b1_r b0_r cal_r en_r rst_r DRDY] dac_dvdd
-.model dac_dvdd dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
+Adrdy [ddrdy] [DRDY] register_dvdd
 
 * LOGIC TO AVDD
-* the kit's inverter makes each shifter's complement input
+* each register gives Q and Q_N, the shifter's two inputs; the clock pin's complement comes from the kit's inverter
 Xiclk clk_i CLK DVDD VSS sg13g2_inv_1
-Xlclk CLK clk_i clk_h AVDD VSS ls_up
-Xim2 m2_i m2_r DVDD VSS sg13g2_inv_1
+Xlclk CLK clk_i clk_h AVDD VSS ls_clk
+Xrm2 dm2 m2_r m2_i register_out
 Xlm2 m2_r m2_i m2_h AVDD VSS ls_up
-Xim1 m1_i m1_r DVDD VSS sg13g2_inv_1
+Xrm1 dm1 m1_r m1_i register_out
 Xlm1 m1_r m1_i m1_h AVDD VSS ls_up
-Xim0 m0_i m0_r DVDD VSS sg13g2_inv_1
+Xrm0 dm0 m0_r m0_i register_out
 Xlm0 m0_r m0_i m0_h AVDD VSS ls_up
-Xia5 a5_i a5_r DVDD VSS sg13g2_inv_1
+Xra5 da5 a5_r a5_i register_out
 Xla5 a5_r a5_i a5_h AVDD VSS ls_up
-Xia4 a4_i a4_r DVDD VSS sg13g2_inv_1
+Xra4 da4 a4_r a4_i register_out
 Xla4 a4_r a4_i a4_h AVDD VSS ls_up
-Xia3 a3_i a3_r DVDD VSS sg13g2_inv_1
+Xra3 da3 a3_r a3_i register_out
 Xla3 a3_r a3_i a3_h AVDD VSS ls_up
-Xia2 a2_i a2_r DVDD VSS sg13g2_inv_1
+Xra2 da2 a2_r a2_i register_out
 Xla2 a2_r a2_i a2_h AVDD VSS ls_up
-Xia1 a1_i a1_r DVDD VSS sg13g2_inv_1
+Xra1 da1 a1_r a1_i register_out
 Xla1 a1_r a1_i a1_h AVDD VSS ls_up
-Xia0 a0_i a0_r DVDD VSS sg13g2_inv_1
+Xra0 da0 a0_r a0_i register_out
 Xla0 a0_r a0_i a0_h AVDD VSS ls_up
-Xib5 b5_i b5_r DVDD VSS sg13g2_inv_1
+Xrb5 db5 b5_r b5_i register_out
 Xlb5 b5_r b5_i b5_h AVDD VSS ls_up
-Xib4 b4_i b4_r DVDD VSS sg13g2_inv_1
+Xrb4 db4 b4_r b4_i register_out
 Xlb4 b4_r b4_i b4_h AVDD VSS ls_up
-Xib3 b3_i b3_r DVDD VSS sg13g2_inv_1
+Xrb3 db3 b3_r b3_i register_out
 Xlb3 b3_r b3_i b3_h AVDD VSS ls_up
-Xib2 b2_i b2_r DVDD VSS sg13g2_inv_1
+Xrb2 db2 b2_r b2_i register_out
 Xlb2 b2_r b2_i b2_h AVDD VSS ls_up
-Xib1 b1_i b1_r DVDD VSS sg13g2_inv_1
+Xrb1 db1 b1_r b1_i register_out
 Xlb1 b1_r b1_i b1_h AVDD VSS ls_up
-Xib0 b0_i b0_r DVDD VSS sg13g2_inv_1
+Xrb0 db0 b0_r b0_i register_out
 Xlb0 b0_r b0_i b0_h AVDD VSS ls_up
-Xical cal_i cal_r DVDD VSS sg13g2_inv_1
+Xrcal dcal cal_r cal_i register_out
 Xlcal cal_r cal_i cal_h AVDD VSS ls_up
-Xien en_i en_r DVDD VSS sg13g2_inv_1
+Xren den en_r en_i register_out
 Xlen en_r en_i en_h AVDD VSS ls_up
-Xirst rst_i rst_r DVDD VSS sg13g2_inv_1
+Xrrst drst rst_r rst_i register_out
 Xlrst rst_r rst_i rst_h AVDD VSS ls_up
 
 * DECISIONS TO THE LOGIC

@@ -1,7 +1,8 @@
 * cdac bench: sample +0.3 V differential (inp 0.75 V, inn 0.45 V, 1 kohm sources) with the top plates at
 * VCM = 1.2 V through kit nmos switches (p1t), bottom-plate sampling (p1b falls 7 ns after p1t), then p2b high
 * and a sequence of codes held 500 ns each (SAR-like, codes change while p2b is high); then q = 1 with
-* ca = 0, cb = 20; then a calibration sample (cal high). VREF from 1.2 V through 10 ohm with 100 nF.
+* ca = 0, cb = 20; then a calibration sample (cal high); then q flips twice under p2b with ca5 = 1, cb5 = 0.
+* VREF from 1.2 V through 10 ohm with 100 nF.
 * Top-plate differential expected: VREF*(2D/32 - 1) - Vin (less the top-plate parasitic attenuation).
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -31,7 +32,7 @@ Vp1b p1bs 0 pwl(0n 0 0n 0 3n {vdd_a} 1007n {vdd_a} 1010n 0 5610n 0 5613n {vdd_a}
 Rp1b p1bs p1b 1k
 Vp2b p2bs 0 pwl(0n 0 1012n 0 1015n {vdd_a} 5030n {vdd_a} 5033n 0 5050n 0 5053n {vdd_a} 5550n {vdd_a} 5553n 0 6612n 0 6615n {vdd_a})
 Rp2b p2bs p2b 1k
-Vq qs 0 pwl(0n 0 5040n 0 5043n {vdd_a} 5560n {vdd_a} 5563n 0)
+Vq qs 0 pwl(0n 0 5040n 0 5043n {vdd_a} 5560n {vdd_a} 5563n 0 7200n 0 7203n {vdd_a} 7300n {vdd_a} 7303n 0)
 Rq qs q 1k
 Vcal cals 0 pwl(0n 0 5560n 0 5563n {vdd_a} 6620n {vdd_a} 6623n 0)
 Rcal cals cal 1k
@@ -47,7 +48,7 @@ Vca1 ca1s 0 pwl(0n 0 3030n 0 3033n {vdd_a} 4030n {vdd_a} 4033n 0 4530n 0 4533n {
 Rca1 ca1s ca1 1k
 Vca0 ca0s 0 pwl(0n 0 3530n 0 3533n {vdd_a} 4030n {vdd_a} 4033n 0)
 Rca0 ca0s ca0 1k
-Vcb5 cb5s 0 pwl(0n 0 20n 0 23n {vdd_a} 4030n {vdd_a} 4033n 0 4530n 0 4533n {vdd_a})
+Vcb5 cb5s 0 pwl(0n 0 20n 0 23n {vdd_a} 4030n {vdd_a} 4033n 0 4530n 0 4533n {vdd_a} 7150n {vdd_a} 7153n 0)
 Rcb5 cb5s cb5 1k
 Vcb4 cb4s 0 pwl(0n 0 1530n 0 1533n {vdd_a} 2030n {vdd_a} 2033n 0 3530n 0 3533n {vdd_a} 4030n {vdd_a} 4033n 0)
 Rcb4 cb4s cb4 1k
@@ -60,7 +61,7 @@ Rcb1 cb1s cb1 1k
 Vcb0 cb0s 0 pwl(0n 0 3530n 0 3533n {vdd_a} 4030n {vdd_a} 4033n 0)
 Rcb0 cb0s cb0 1k
 Xdut inp inn vref topp topn p1b p2b ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 cb0 q cal avdd 0 cdac
-.tran 0.2n 7150n
+.tran 0.2n 7400n
 * top-plate differential, 470 ns after each code change, and its ideal value
 .meas tran vtop_d16 find par('v(topp)-v(topn)') at=1500n
 .meas tran err_d16_mv param='(vtop_d16-(1.2*(16/16-1)-0.3))*1000'
@@ -98,6 +99,10 @@ Xdut inp inn vref topp topn p1b p2b ca5 ca4 ca3 ca2 ca1 ca0 cb5 cb4 cb3 cb2 cb1 
 .meas tran bbm_overlap5 max par('min(v(xdut.xg5.ga),v(xdut.xg5.gb))') from=1000n to=5500n
 .meas tran bbm_overlap4 max par('min(v(xdut.xg4.ga),v(xdut.xg4.gb))') from=1000n to=5500n
 .meas tran bbm_overlap3 max par('min(v(xdut.xg3.ga),v(xdut.xg3.gb))') from=1000n to=5500n
+* the same in group 5 while q flips under p2b, and how long both its gates stay above 0.5 V (s)
+.meas tran bbm_q_overlap5 max par('min(v(xdut.xg5.ga),v(xdut.xg5.gb))') from=7190n to=7400n
+.meas tran bbm_q_time5 integ par('min(v(xdut.xg5.ga),v(xdut.xg5.gb)) > 0.5 ? 1 : 0') from=7190n to=7400n
+.meas tran bbm_code_time5 integ par('min(v(xdut.xg5.ga),v(xdut.xg5.gb)) > 0.5 ? 1 : 0') from=1000n to=5500n
 .meas tran i_avdd_avg avg i(Vavdd) from=1000n to=5500n
 .meas tran i_vref_avg avg i(Vref) from=1000n to=5500n
 .control

@@ -10,10 +10,13 @@
 .option method=gear reltol=1e-4
 Vavdd avdd 0 {vdd_a}
 Vdvdd dvdd 0 {vdd_d}
+* complementary pulses, as a flip-flop's Q and Q_N
 Vin src 0 pulse(0 {vdd_d} 100n 2n 2n 500n 1u)
+Vinb srcb 0 pulse({vdd_d} 0 100n 2n 2n 500n 1u)
 Rin src srcr 1k
+Rinb srcb srcbr 1k
 Xb in srcr dvdd 0 sg13g2_buf_1
-Xi inb in dvdd 0 sg13g2_inv_1
+Xbb inb srcbr dvdd 0 sg13g2_buf_1
 Xdut in inb out avdd 0 ls_up
 Cl1 out 0 50f
 Xw1 out 0 cparasitic c=20f

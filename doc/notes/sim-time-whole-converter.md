@@ -65,3 +65,40 @@ iterations (3,397 per us) in 4,232 s, at the conv deck's seconds per us; what th
   trtol 7 and the other whole-converter decks at 10; each stop is a property of one netlist and step sequence,
   reproduced exactly by a rerun, so CI meets the same runs.
 - The calibration with +1.1 V on the pins (bench cal_pins) stopped at 3.2 us at trtol 10 and ran at trtol 7.
+
+## Third build: a third of the MOSFET evaluations (issue "CI that fits any machine")
+- Failed: the budget of 3.3e5 MOSFET evaluations per us (architecture, "Budgets"). The landed converter took
+  9.8e5 (579 MOSFETs x 1,685 Newton iterations per us), and a clean-clone CI run on a slower machine took 160 min.
+  On this session's machine conv_start (landed, typ, 30 us) took 527.6 s: 17.6 s per us with two to four other
+  simulations on the 8 cores, 10.4 ms an iteration (load 76 %, factorisation 16 %).
+- Where the counts go (hand copies of the conv_start run folder, typ, run to 17 us with the counts printed at
+  marks through the cycle from 16 us; 2026-12-21): of 430 accepted points a cycle, 385 fall in the 16 ns after the
+  two clock edges, where the breakpoint grid sits. ngspice cuts the step after every breakpoint to a tenth of the
+  smaller of the step before it and the gap to the next one, so each 0.5 ns interval costs four to five points.
+  Of 1,726 iterations a cycle, 1,481 fall in those windows: about 320 are the grid's floor (two iterations a
+  point where nothing switches), the rest the events (clock edge 1 to 4 ns, c1 at 6 to 10 ns, c2 at 12 to 14 ns
+  after each edge) and 46 rejected points.
+- The rejections are truncation-error rejections: with `itl4` 20 and 40 the counts were identical to the
+  iteration, so no attempt ever reached ngspice's 10 iterations. The stops are single Newton solves that go to NaN.
+
+Attempts on the step control (same hand copies; "stop" is "timestep too small"; it/us is Newton iterations per us):
+
+| attempt | netlist | window | result |
+|---|---|---|---|
+| no grid | landed | 20 us | stop at 1.513 us (12 ns after a falling edge) |
+| no grid, rshunt 1e10 / 1e12 | landed | 20 us | stop at 2.512 / 1.512 us |
+| smooth truncation-error forcing (a B source at 200 MHz under a cos^128 window after each edge, on 1 pF) | landed | 20 us | stop at 13.51 us; 3,540 it/us |
+| grid every 2 ns | landed / Q_N from the registers / and 4-device ls_up | 20 / 17 / 17 us | 1,542 it/us, 256 points / stop at 8.011 us / stop at 10.01 us |
+| grid every 1 ns | landed / Q_N / Q_N and 4-device ls_up with ls_clk | 20 / 17 / 17 us | 1,506 it/us, 308 points / 1,442 it a cycle / 1,443 it a cycle |
+| grid every 1 ns, xtrtol 20 | Q_N, 4-device ls_up, ls_clk | 60 us, three corners | typ 1,130 it/us, slow_cold 1,285; fast_hot stop at 3.13 us |
+| grid every 1 ns, reltol 2e-3 | the same | 17 us | stop at 3.21 us |
+| grid every 0.5 ns, xtrtol 20 | the same | 60 us, three corners | 1,462 / 1,443 / 1,406 it/us, 376 / 379 / 375 points per us, no stop |
+| grid every 0.5 ns, xtrtol 20 | the same and the new cdac | 60 us, three corners | 1,446 / 1,430 / 1,407 it/us, no stop |
+| grid every 0.5 ns, xtrtol 10 | 4-device ls_up on the clock too | 17 us | stop at 4.018 us: the clock's 10 ns rise pushed c2 past the 16 ns grid |
+
+- Chosen: the 0.5 ns grid stays (every sparser grid, and every try without one, stopped within 20 us at one
+  corner or another; a 487 us run at three corners needs a stop rate far below that), xtrtol 20 in every
+  whole-converter deck (15 % fewer iterations than 10 and no stop in 180 us at three corners), and fewer
+  MOSFETs: each register's Q_N drives its level shifter instead of the kit's DVDD inverter (36), ls_up without
+  its output inverter (38; the clock keeps one in its own cell ls_clk, since every phase edge follows it), the
+  cdac's switch gates from one buffered p2b (24). 579 to 483 MOSFETs.

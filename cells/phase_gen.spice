@@ -1,90 +1,117 @@
 .subckt phase_gen clk m0 m1 m2 ph1 ph2 p1t p1b p2t p2b sclk qclk avdd vss
+* CLOCK COMPLEMENT
+XM1 clkb clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ minimum inverter
+XM2 clkb clk avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ 2x for pmos mobility
 * DELAY LINE
-* D is a polysilicon resistor into a MIM capacitor: a long-L inverter's D shrank at 3.6 V and cold, this one holds
-* within the resistor's and capacitor's corners (rppd 10 %, +170 ppm/K)
-XR1 clk ramp1 vss rppd w=0.5u l=96u  $ 50 kohm: D >= 5 ns at ff, 3.6 V, -40 C, res and cap bcs
-XC1 ramp1 vss cap_cmim w=10.5u l=10.5u  $ 167 fF
-XM1 c1b ramp1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ squares the ramp
-XM2 c1b ramp1 avdd avdd sg13_hv_pmos w=3u l=0.4u ng=1  $ 3x: switches at AVDD/2, equal D on both edges
-XM3 c1 c1b vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ c1 = clk late by D: six gates
-XM4 c1 c1b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ c1: six gates
-XR2 c1b ramp2 vss rppd w=0.5u l=96u  $ as XR1
-XC2 ramp2 vss cap_cmim w=10.5u l=10.5u  $ as XC1
-XM5 c2 ramp2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ c2 = c1 late by D: four gates, 2x XM1
-XM6 c2 ramp2 avdd avdd sg13_hv_pmos w=6u l=0.4u ng=1  $ 2x XM2: at 1u/3u, neither's fall pulled c2 to -0.6 V
+* two taps, c1 = clk late by D and c2 = c1 late by D; every phase is decoded from clk, c1 and c2, so the gaps are D
+* by construction and no edge waits on a feedback loop
+XM3 d1 clk vss vss sg13_hv_nmos w=0.5u l=2u ng=1  $ slow stage: long L limits the ramp current
+XM4 d1 clk avdd avdd sg13_hv_pmos w=1.5u l=2u ng=1  $ slow stage: pmos 3x for equal edges
+XC1 d1 vss cap_cmim w=10.5u l=10.5u  $ 167 fF: sets D, >= 5 ns at ff, 105 C
+XM5 c1 d1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ squares the ramp: c1 = clk late
+XM6 c1 d1 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ squares the ramp
+XM7 c1b c1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ complement of c1
+XM8 c1b c1 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ complement of c1
+XM9 d2 c1 vss vss sg13_hv_nmos w=0.5u l=2u ng=1  $ second slow stage, as the first
+XM10 d2 c1 avdd avdd sg13_hv_pmos w=1.5u l=2u ng=1  $ second slow stage
+XC2 d2 vss cap_cmim w=10.5u l=10.5u  $ 167 fF, as XC1
+XM11 c2 d2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ c2 = c1 late
+XM12 c2 d2 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ c2 = c1 late
+XM13 c2b c2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ complement of c2
+XM14 c2b c2 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ complement of c2
 * FREE-RUNNING PHASES
-* ph1 = clk & c1, ph2 = not clk & not c1
-XM7 foot c1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ foot shared with bothb: the two fall D apart
-XM8 ph1b clk foot vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ph1b = nand(clk, c1): two inverters
-XM9 ph1b clk avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ ph1b = nand(clk, c1)
-XM10 ph1b c1 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ ph1b = nand(clk, c1)
-XM11 ph1 ph1b vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ ph1 wire, and p1t through its pass gate
-XM12 ph1 ph1b avdd avdd sg13_hv_pmos w=6u l=0.4u ng=2  $ 2x for pmos mobility
-XM13 qclk ph1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ qclk = ph1: own inverter for the quantizer wire
-XM14 qclk ph1b avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ 2x for pmos mobility
-XM15 head c1 avdd avdd sg13_hv_pmos w=12u l=0.4u ng=3  $ head shared with neither: the two rise D apart
-XM16 ph2 clk head avdd sg13_hv_pmos w=12u l=0.4u ng=3  $ ph2 = nor(clk, c1): ph2 wire, p2t and sclk
-XM17 ph2 clk vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ ph2 = nor(clk, c1)
-XM18 ph2 c1 vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ ph2 = nor(clk, c1)
-* BOTTOM-PLATE WINDOWS
-* both = c1 & c2 (p1b), neither = not c1 & not c2 (p2b)
-XM19 bothb c2 foot vss sg13_hv_nmos w=2u l=0.45u ng=1  $ bothb = nand(c1, c2)
-XM20 bothb c1 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ bothb = nand(c1, c2)
-XM21 bothb c2 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ bothb = nand(c1, c2)
-XM22 both bothb vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ p1b through its pass gate, three input gates
-XM23 both bothb avdd avdd sg13_hv_pmos w=6u l=0.4u ng=2  $ 2x for pmos mobility
-XM24 neither c2 head avdd sg13_hv_pmos w=12u l=0.4u ng=3  $ neither = nor(c1, c2): p2b, latch s
-XM25 neither c1 vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ neither = nor(c1, c2)
-XM26 neither c2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ neither = nor(c1, c2)
+* ph1 = clk & c1 (high half, from D after the rising edge); ph2 = not clk & not c1 (low half, from D after the fall)
+XM15 ph1 clkb vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ph1 = nor(clkb, c1b)
+XM16 ph1 c1b vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ph1 = nor(clkb, c1b)
+XM17 x_ph1 c1b avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ series pmos, 8u: 40 fF wire, the CMFB switches, latches
+XM18 ph1 clkb x_ph1 avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ series pmos
+XM19 qclk clkb vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ qclk = ph1, own gate for the quantizer wire
+XM20 qclk c1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ qclk = nor(clkb, c1b)
+XM21 x_qclk c1b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ series pmos
+XM22 qclk clkb x_qclk avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ series pmos
+XM23 ph1b ph1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ complement for the latch gates
+XM24 ph1b ph1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ complement for the latch gates
+XM25 ph2 clk vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ph2 = nor(clk, c1)
+XM26 ph2 c1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ ph2 = nor(clk, c1)
+XM27 x_ph2 c1 avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ series pmos, as ph1
+XM28 ph2 clk x_ph2 avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ series pmos
 * MODE RETIMING
-* the bits change just after the rising edge; each is taken while both is high (2D after the rise to D after the
-* fall) and held to 2D after the next rise, so no bit moves near a clock edge
-* the input gates are single nmos: a high arrives above the forward inverter's threshold (1.7 V against 1.1 V at ss,
-* 3.0 V, -40 C) and the keeper lifts it to AVDD
-* latch x: xfer bit
-XM27 m1 both x vss sg13_hv_nmos w=1u l=0.45u ng=1  $ input gate: 1u against the 4u-long keeper
-XM28 xb x vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ 2x nmos: low threshold for the input gate's high
-XM29 xb x avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ 3u of gate holds x against XM59
-XM30 x xb vss vss sg13_hv_nmos w=0.3u l=4u ng=1  $ weak keeper
-XM31 x xb avdd avdd sg13_hv_pmos w=0.3u l=4u ng=1  $ weak keeper
-* latch r: sar bit
-XM32 m2 both r vss sg13_hv_nmos w=1u l=0.45u ng=1  $ as latch x
-XM33 rb r vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ as XM28
-XM34 rb r avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ as XM29
-XM35 r rb vss vss sg13_hv_nmos w=0.3u l=4u ng=1  $ weak keeper
-XM36 r rb avdd avdd sg13_hv_pmos w=0.3u l=4u ng=1  $ weak keeper
+* m0..m2 change just after the rising edge and pass latches open while ph1 is high; x and r then hold through the
+* low half. s1 passes to s while l2 = not clk & not c2 is high (from 2D after the fall to the rising edge): p1t and
+* p1b are off then and p2b is held high, and the latch is shut D before p1t can open.
+XM29 l2 clk vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ l2 = nor(clk, c2): clock of latch s
+XM30 l2 c2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ l2 = nor(clk, c2)
+XM31 x_l2 c2 avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ series pmos
+XM32 l2 clk x_l2 avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ series pmos
+XM33 l2b l2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ complement for the s latch gates
+XM34 l2b l2 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ complement for the s latch gates
 * latch s1: smp bit, first stage
-XM37 m0 both s1 vss sg13_hv_nmos w=1u l=0.45u ng=1  $ as latch x
-XM38 s1b s1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ 2x nmos, as XM28
-XM39 s1b s1 avdd avdd sg13_hv_pmos w=0.5u l=0.4u ng=1  $ 2x nmos: drives one gate
-XM40 s1 s1b vss vss sg13_hv_nmos w=0.3u l=4u ng=1  $ weak keeper
-XM41 s1 s1b avdd avdd sg13_hv_pmos w=0.3u l=4u ng=1  $ weak keeper
-* latch s: smp bit from 2D after the fall to 2D after the next fall
-* written while neither is high and s1 holds; the enable sits on top, so s and sb never see a stack's inner node
-* follow s1 (a charge-sharing dip of 1.5 V on sb)
-XM42 sb neither x_sb vss sg13_hv_nmos w=2u l=0.45u ng=1  $ write enable
-XM43 x_sb s1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ smp: pulls sb low
-XM44 s neither x_s vss sg13_hv_nmos w=2u l=0.45u ng=1  $ write enable
-XM45 x_s s1b vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ no smp: pulls s low
-XM46 s sb vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ cross-coupled pair
-XM47 sb s vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ cross-coupled pair
-XM48 s sb avdd avdd sg13_hv_pmos w=1u l=1u ng=1  $ long pmos: the write stack wins at every corner
-XM49 sb s avdd avdd sg13_hv_pmos w=1u l=1u ng=1  $ long pmos
+XM35 m0 ph1 l_s1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input gate, open while ph1 high
+XM36 m0 ph1b l_s1 avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input gate, open while ph1 high
+XM37 s1b l_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter
+XM38 s1b l_s1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
+XM39 s1 s1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ second inverter: output and hold loop
+XM40 s1 s1b avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ second inverter: output and hold loop
+XM41 s1 ph1b l_s1 vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ hold gate, closed while ph1 low
+XM42 s1 ph1 l_s1 avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ hold gate, closed while ph1 low
+* latch x: xfer bit
+XM43 m1 ph1 l_x vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input gate
+XM44 m1 ph1b l_x avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input gate
+XM45 xb l_x vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter: xb gates p2t
+XM46 xb l_x avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
+XM47 x xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ hold inverter
+XM48 x xb avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ hold inverter
+XM49 x ph1b l_x vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ hold gate
+XM50 x ph1 l_x avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ hold gate
+* latch r: sar bit
+XM51 m2 ph1 l_r vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input gate
+XM52 m2 ph1b l_r avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input gate
+XM53 rb l_r vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter: rb gates sclk
+XM54 rb l_r avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
+XM55 r rb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ hold inverter
+XM56 r rb avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ hold inverter
+XM57 r ph1b l_r vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ hold gate
+XM58 r ph1 l_r avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ hold gate
+* latch s: smp bit, valid from the rising edge to the next one
+XM59 s1 l2 l_s vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ input gate, open while l2 high
+XM60 s1 l2b l_s avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ input gate, open while l2 high
+XM61 sb l_s vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ forward inverter: sb gates p1t, p1b
+XM62 sb l_s avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ forward inverter
+XM63 s sb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ hold inverter: s gates p2b
+XM64 s sb avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1  $ hold inverter
+XM65 s l2b l_s vss sg13_hv_nmos w=0.3u l=0.45u ng=1  $ hold gate
+XM66 s l2 l_s avdd sg13_hv_pmos w=0.3u l=0.4u ng=1  $ hold gate
 * OUTPUTS
-* a pass gate from the window, and a pull to the idle level while the mode bit is off
-XM50 ph1 s p1t vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p1t = ph1 & s: 40 fF wire, two top-plate switches
-XM51 ph1 sb p1t avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ p1t = ph1 & s
-XM52 p1t sb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ holds p1t low: no edge
-XM53 both s p1b vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p1b = c1 & c2 & s; the pmos drives the high
-XM54 both sb p1b avdd sg13_hv_pmos w=6u l=0.4u ng=2  $ p1b: 60 fF wire, 12 switch gates
-XM55 p1b sb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ holds p1b low: no edge
-XM56 neither s p2b vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p2b = not (s & (c1 | c2)); as XM53
-XM57 neither sb p2b avdd sg13_hv_pmos w=6u l=0.4u ng=2  $ p2b: 60 fF wire
-XM58 p2b s avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ holds p2b high: no edge
-XM59 ph2 x p2t vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ p2t = ph2 & x; small: at 1u it lifted x to 4.0 V (ff, 3.6 V)
-XM60 ph2 xb p2t avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ p2t = ph2 & x: 40 fF wire, two top-plate switches
-XM61 p2t xb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ holds p2t low: no edge
-XM62 ph2 r sclk vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ sclk = ph2 & r; small, as XM59
-XM63 ph2 rb sclk avdd sg13_hv_pmos w=2u l=0.4u ng=1  $ sclk = ph2 & r: 15 fF wire and the latch clock
-XM64 sclk rb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ holds sclk low: no edge
+* one gate each, straight onto the wire: p1t = clk & c1 & s, p1b = c1 & c2 & s, p2t = not clk & not c1 & x,
+* sclk = not clk & not c1 & r, p2b = not (s & (c1 | c2))
+XM67 p1t clkb vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p1t = nor(clkb, c1b, sb): 40 fF wire, two top-plate switches
+XM68 p1t c1b vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p1t = nor(clkb, c1b, sb)
+XM69 p1t sb vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p1t = nor(clkb, c1b, sb)
+XM70 x1_p1t sb avdd avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ three series pmos, 12u each
+XM71 x2_p1t c1b x1_p1t avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ series pmos
+XM72 p1t clkb x2_p1t avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ series pmos
+XM73 p1b c1b vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ p1b = nor(c1b, c2b, sb): 60 fF wire and 12 input switches
+XM74 p1b c2b vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ p1b = nor(c1b, c2b, sb)
+XM75 p1b sb vss vss sg13_hv_nmos w=3u l=0.45u ng=1  $ p1b = nor(c1b, c2b, sb)
+XM76 x1_p1b sb avdd avdd sg13_hv_pmos w=18u l=0.4u ng=3  $ three series pmos, 18u for the heavier load
+XM77 x2_p1b c2b x1_p1b avdd sg13_hv_pmos w=18u l=0.4u ng=3  $ series pmos
+XM78 p1b c1b x2_p1b avdd sg13_hv_pmos w=18u l=0.4u ng=3  $ series pmos
+XM79 p2t clk vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p2t = nor(clk, c1, xb): as p1t
+XM80 p2t c1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p2t = nor(clk, c1, xb)
+XM81 p2t xb vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ p2t = nor(clk, c1, xb)
+XM82 x1_p2t xb avdd avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ series pmos
+XM83 x2_p2t c1 x1_p2t avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ series pmos
+XM84 p2t clk x2_p2t avdd sg13_hv_pmos w=12u l=0.4u ng=2  $ series pmos
+XM85 sclk clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ sclk = nor(clk, c1, rb): 15 fF wire and the latch clock
+XM86 sclk c1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ sclk = nor(clk, c1, rb)
+XM87 sclk rb vss vss sg13_hv_nmos w=1u l=0.45u ng=1  $ sclk = nor(clk, c1, rb)
+XM88 x1_sclk rb avdd avdd sg13_hv_pmos w=6u l=0.4u ng=1  $ series pmos
+XM89 x2_sclk c1 x1_sclk avdd sg13_hv_pmos w=6u l=0.4u ng=1  $ series pmos
+XM90 sclk clk x2_sclk avdd sg13_hv_pmos w=6u l=0.4u ng=1  $ series pmos
+XM91 p2b s x_p2b vss sg13_hv_nmos w=4u l=0.45u ng=1  $ p2b = oai21(c1, c2, s): s in series, 60 fF wire
+XM92 x_p2b c1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1  $ c1 and c2 in parallel below
+XM93 x_p2b c2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1  $ c1 and c2 in parallel below
+XM94 p2b s avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1  $ s alone pulls up
+XM95 x1_p2b c1 avdd avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ c1 and c2 in series pull up
+XM96 p2b c2 x1_p2b avdd sg13_hv_pmos w=8u l=0.4u ng=2  $ c1 and c2 in series pull up
 .ends phase_gen

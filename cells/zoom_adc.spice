@@ -24,7 +24,8 @@ Actrl [dclk drstn dsarq dqq] [dm2 dm1 dm0 da5 da4 da3 da2 da1 da0 db5 db4 db3 db
 Adrdy [ddrdy] [DRDY] register_dvdd
 
 * LOGIC TO AVDD
-* each register gives Q and Q_N, the shifter's two inputs; the clock pin's complement comes from the kit's inverter
+* each register gives Q and Q_N, the shifter's two inputs; the clock pin takes the kit's inverter and ls_clk, whose
+* output inverter keeps the clock's edges at about 1 ns
 Xiclk clk_i CLK DVDD VSS sg13g2_inv_1
 Xlclk CLK clk_i clk_h AVDD VSS ls_clk
 Xrm2 dm2 m2_r m2_i register_out

@@ -24,16 +24,17 @@ DVDD = 1.08–1.32 V, -40 to 105 C.
                       v                                         | q (AVDD, held) --> cdac code select
             zoom_ctrl (SV, DVDD) <--------------- ls_down ------+
               SAR, code_a/code_b, CoI, calibration at k = 16, DOUT
-                      | sg13g2 inverters + ls_up: clk, mode[2:0], code_a[5:0], code_b[5:0], cal, en, rst
+                      | Q and Q_N into ls_up: mode[2:0], code_a[5:0], code_b[5:0], cal, en, rst; clk into ls_clk
                       v
             phase_gen (AVDD): ph1 ph2 p1t p1b p2t p2b sclk qclk, mode retimed on the falling edge
             bias: IBIAS diode (always on) -> ib1 (ota1), ib2 (ota2), gated by en
 ```
 
 Blocks, one hand-written SPICE subcircuit a file on the kit's sg13_hv devices and cap_cmim, the reason for each
-size beside the device: `cells/cdac.spice`, `sar_latch`, `ota1`, `int1`, `ota2`, `int2`, `quantizer`, `ls_up`,
+size beside the device: `cells/cdac.spice`, `sar_latch`, `ota1`, `int1`, `ota2`, `int2`, `quantizer`, `ls_up`, `ls_clk`,
 `ls_down`, `phase_gen`, `bias`. Top level: `cells/zoom_adc.spice` (instances, estimated wire loads from the kit's
-cparasitic, the kit's sg13g2 inverter beside every ls_up for its complement, the controller through ngspice's d_cosim on Icarus).
+cparasitic, each controller register's Q and Q_N into its level shifter, the kit's sg13g2 inverter for the clock pin's
+complement, the controller through ngspice's d_cosim on Icarus).
 Controller: `rtl/zoom_ctrl.sv`. Benches: plain ngspice decks in `benches/`, run by `signoff` (configuration
 `signoff/zoom.toml`, which includes the specification's locked rows). Where the built design departs from the
 plan's ports and timing, the note "Changes to the plan's ports and timing" says why; every review finding, its fix,

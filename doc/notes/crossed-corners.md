@@ -5,7 +5,7 @@
   of the figures comes from a model or an extracted layout.
 - How: `signoff sim signoff/zz_cross.toml BENCH --corner NAME [--at temp=T] -j 1|2`. The scratch configuration
   (git-ignored) is signoff/zoom.toml plus the corners below. The unit decks of benches/unit/ were run by hand with
-  ngspice 45, on copies in /work/scratch/cross/unit/CORNER/ whose corner lines (.lib, .temp, vdd_a, vdd_d) were
+  ngspice 45, on scratch copies, one folder a corner, whose corner lines (.lib, .temp, vdd_a, vdd_d) were
   changed. Nothing in cells/ or benches/ was changed.
 
 | corner | MOS | AVDD | DVDD | T | res/cap |
@@ -54,11 +54,13 @@ phase_gen 31 to 49 s, cdac 72 to 101 s.
   mobility at cold, so the shortest D is at high AVDD and cold, not at fast_hot (5.22 ns), where the cell's comment
   sizes it. The locked corners never pair 3.6 V with -40 C.
 - Fix proposed (cells/phase_gen.spice, not applied): XC1 and XC2 at w = l = 13.2 um (about 261 fF). Tried on a copy
-  (/work/scratch/cross/pg/phase_gen_c260.spice, unit deck). Gap12 / gap21 / p1b lag / p2b lag in ns: ff 3.6 V -40 C
+  (a scratch copy of the cell, unit deck). Gap12 / gap21 / p1b lag / p2b lag in ns: ff 3.6 V -40 C
   bcs 5.21 / 5.25 / 5.76 / 5.20, ss_high_cold 6.77 / 7.06 / 7.42 / 6.71, typ 8.10 / 8.73 / 8.84 / 8.13, slow_cold
   9.02 / 8.75 / 9.76 / 8.90, fast_hot 7.57 / 8.60 / 8.36 / 7.80. At 220 fF (w = l = 12.1 um) ss_high_cold gives
   5.85 ns, but ff 3.6 V -40 C bcs gives only 4.52 ns. The phases lose 3 to 4 ns of their 486 ns. For q2dac with
-  this cell, see "Trial runs at the locked corners". It was not run in the whole converter.
+  this cell, see "Trial runs at the locked corners". It was not run in the whole converter. A later attempt, an RC
+  delay line, reached 5.23 ns at the worst crossing but stopped the whole converter (note on phase_gen's RC delay
+  line).
 
 ### ota1, ota2: the reset configuration's AC operating point (bench)
 - Seen: ota1 at ss_high_cold and ota2 at ss_rc_bcs. Gmin and source stepping fail in the reset configuration, with
@@ -73,7 +75,7 @@ phase_gen 31 to 49 s, cdac 72 to 101 s.
 - Fix (benches/ota1.sp, ota2.sp, applied after these runs): add `v(arp)=1.2 v(arn)=1.2`, and in ota2 `v(ascp)=1.2
   v(ascn)=1.2`, to the .nodeset line. Before each `op`, sig = -1 in a fresh plot (`setplot new`), so that a failed op
   prints -999. Trial copies
-  /work/scratch/cross/benches/ota1_ns.sp and ota2_ns.sp:
+  of the ota1 and ota2 decks (ota1_ns, ota2_ns):
   - ota1_ns, ss_high_cold: A0 115.99 dB, pm 80.67 deg (reset 80.67), out_cm 1.1974 V;
   - ota1_ns, typ / slow_cold / fast_hot at -40 and 105 C: A0 113.97 to 115.90 dB, pm 64.37 to 87.34 deg, out_cm
     1.1963 to 1.2042 V, the same figures as the unchanged bench (fast_hot 105 C: 113.972 dB, 64.3665 deg in both);
@@ -113,8 +115,8 @@ phase_gen 31 to 49 s, cdac 72 to 101 s.
   the locked corners is under "Trial runs at the locked corners".
 
 ## Trial runs at the locked corners
-Each trial is also run at the three locked corners: signoff sim on zz_cross.toml's trial benches (decks under
-/work/scratch/cross/benches/) and hand runs. Schematic, 2026-12-20.
+Each trial is also run at the three locked corners: signoff sim on zz_cross.toml's trial benches (scratch copies of
+the decks) and hand runs. Schematic, 2026-12-20.
 - ota1_ns at typ, slow_cold and fast_hot, each at -40 and 105 C: figures listed above; every configuration solves.
 - ota2_ns at typ, slow_cold and fast_hot, each at -40 and 105 C: A0 104.21 to 110.20 dB, pm 67.95 (fast_hot
   105 C) to 113.17 deg, out_cm 1.1962 to 1.2075 V. Every configuration solves in all six runs.

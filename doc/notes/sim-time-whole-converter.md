@@ -94,7 +94,8 @@ Attempts on the step control (same hand copies; "stop" is "timestep too small"; 
 | grid every 1 ns, reltol 2e-3 | the same | 17 us | stop at 3.21 us |
 | grid every 0.5 ns, xtrtol 20 | the same | 60 us, three corners | 1,462 / 1,443 / 1,406 it/us, 376 / 379 / 375 points per us, no stop |
 | grid every 0.5 ns, xtrtol 20 | the same and the new cdac | 60 us, three corners | 1,446 / 1,430 / 1,407 it/us, no stop |
-| grid every 0.5 ns, xtrtol 10 | 4-device ls_up on the clock too | 17 us | stop at 4.018 us: the clock's 10 ns rise pushed c2 past the 16 ns grid |
+| grid every 0.5 ns, xtrtol 10 | 4-device ls_up on the clock too | 17 us | stop at 4.018 us: the clock's 10 ns rise pushed c2 past the 16 ns grid (note on ls_up's clock line) |
+| grid every 0.5 ns, xtrtol 20 | the new cdac and phase_gen on an RC delay line (451 MOSFETs) | 60 us, three corners | slow_cold stop at 1.519 us; fast_hot 1,415 it/us (note on phase_gen's RC delay line) |
 
 - Chosen: the 0.5 ns grid stays (every sparser grid, and every try without one, stopped within 20 us at one
   corner or another; a 487 us run at three corners needs a stop rate far below that), xtrtol 20 in every
@@ -102,3 +103,6 @@ Attempts on the step control (same hand copies; "stop" is "timestep too small"; 
   MOSFETs: each register's Q_N drives its level shifter instead of the kit's DVDD inverter (36), ls_up without
   its output inverter (38; the clock keeps one in its own cell ls_clk, since every phase edge follows it), the
   cdac's switch gates from one buffered p2b (24). 579 to 483 MOSFETs.
+- Q_N is formed beside d_cosim (which passes at most 32 bits) by an XSPICE buffer and inverter of 1 ps each into
+  dac_bridges with the flip-flop's 1 ns edges. A dac_bridge with its levels swapped (out_low = DVDD) was tried
+  first: it gives the right levels but steps at once, without the ramp, so it was not used.

@@ -8,11 +8,17 @@ rouse-zoom conv: start-up calibration, +0.1 V clean, +0.1 V with supply ripple, 
 Vrip avdd_s avdd_a pulse(0 0.02 327.5u 5n 5n 4.995u 10u)
 Vinp inp_s 0 {vcmi+vin/2}
 Vinn inn_s 0 {vcmi-vin/2}
+.csparam vdd_run = {vdd}
 .control
 set num_threads=1
 * xtrtol 20: ngspice forces 1 on decks with 'A' devices; 20 takes 15 % fewer Newton iterations than 10 and
-* ran 60 us at every corner (design note on whole-converter simulation time)
-set xtrtol=20
+* ran 60 us at every corner (design note on whole-converter simulation time). slow_cold, the one corner at 3.0 V,
+* stopped at 20 with "timestep too small" at 3.19 us, in the OTAs' start-up, and ran to its end at 25
+if vdd_run < 3.1
+  set xtrtol=25
+else
+  set xtrtol=20
+end
 save v(inp_s) v(inn_s) v(xadc.y1p) v(xadc.y1n) v(xadc.y2p) v(xadc.y2n)
 tran 50n 487u uic
 rusage everything

@@ -10,9 +10,9 @@ Vinp inp_s 0 pwl(0 {vcmi} 166.2u {vcmi} 166.21u {vcmi+vin1/2} 326.2u {vcmi+vin1/
 Vinn inn_s 0 pwl(0 {vcmi} 166.2u {vcmi} 166.21u {vcmi-vin1/2} 326.2u {vcmi-vin1/2} 326.21u {vcmi-vin2/2})
 .control
 set num_threads=1
-* xtrtol 20: ngspice forces 1 on decks with 'A' devices; 20 takes 15 % fewer Newton iterations than 10 and
-* ran 60 us at every corner (design note on whole-converter simulation time)
-set xtrtol=20
+* xtrtol 7: ngspice forces 1 on decks with 'A' devices; at 20 this deck stopped at 305.0 us, at 15 at 71.0 us and
+* at 25 at 8.5 us (design note on whole-converter simulation time)
+set xtrtol=7
 save i(vavdd) v(avdd_s) v(inp_s) v(inn_s) v(xadc.y1p) v(xadc.y1n) v(xadc.y2p) v(xadc.y2n)
 tran 50n 487u uic
 rusage everything

@@ -86,7 +86,10 @@ run; *minor*, a figure off by less than its margin.
        cost cut as in the design note on whole-converter simulation time.
      - README, "Simulation cost" and "CI time".
      - each whole-converter bench is 487 us, 80 to 84 min at 9.5 to 10.3 s of ngspice per us with 8 runs
-       sharing the machine (signoff sim, 2026-12-20); the clean-clone CI run took 81 min (2026-12-20).
+       sharing the machine (signoff sim, 2026-12-20); the clean-clone CI run took 81 min (2026-12-20). On a
+       slower machine a clean-clone run of b8e8a71 took 160 min and failed (2026-12-21). Next build: 483 MOSFETs,
+       6.8e5 to 7.0e5 MOSFET evaluations per us against 9.8e5 (hand copies, 60 us at each corner, 2026-12-21);
+       the budget of 3.3e5 and CI within 60 min are missed (pending: sim-cost).
    * - R10
      - ota1 at fast_hot 105 C: one operating point for all copies fails, the bench prints -999.
      - major

@@ -42,21 +42,21 @@ test and figure is in the design review table; each design failure met on the wa
 
 ## Results
 
-Figures from `signoff sim` runs of 2026-12-20 on the committed netlists (runs named in each row; `signoff run` in CI
-runs the same decks, and ngspice gives the same figures for the same netlist), every block as transistors on the
-schematic with estimated wire loads; nothing comes from a model yet. int1 is drawn and checked on its own (see
-"Layout"), but these rows still simulate its schematic. "Pending" rows are on `signoff/pending` with their
-reasons. The conv_typ figures come from a `signoff sim` run of a scratch
-copy of the conv_typ deck that differs from the committed deck only in comments and in a last `echo` after the
-transient, which failed and was removed.
+Figures from `signoff sim` runs on the committed netlists (runs named in each row; `signoff run` in CI runs the same
+decks, and ngspice gives the same figures for the same netlist), every block as transistors on the schematic with
+estimated wire loads; nothing comes from a model yet. Rows marked "this build" ran on 2026-12-21 with 483 MOSFETs
+(Q_N into the level shifters, 4-device ls_up, ls_clk, the cdac's new switch-gate drivers); the others are the
+landed build's figures of 2026-12-20 (579 MOSFETs), not rerun on this build. int1 is drawn and checked on its own
+(see "Layout"), but these rows still simulate its schematic. "Pending" rows are on `signoff/pending` with their
+reasons. No clean-clone CI run of this build finished (see "Simulation cost").
 
 | row | figure | limit | corners | source, run | status |
 |---|---|---|---|---|---|
-| convert_typ (-0.9 V and +0.9 V after calibration) | 1 LSB (largest of the two) | 33 LSB | typ | schematic, conv_typ | met |
-| code_m0p9, code_p0p9 (reported) | -0.9 V: 0 LSB (code -24576, k = 4); +0.9 V: +1 LSB (code 24577, k = 28) | reported | typ | schematic, conv_typ | reported |
-| convert (row 1, +0.1 V) | 0, 0, -1 LSB at typ, slow_cold, fast_hot (codes 2731, 2731, 2730; ideal 2731) | ±33 LSB | all | schematic, conv (build/signoff/v10) | met |
-| ripple (row 3) | 0 LSB at every corner (the rippled conversion gives the clean one's code) | 5 LSB | all | schematic, conv | met |
-| power (row 5) | 0.677 mW, AVDD, mean over the two conversions (167 to 487 us) | 1.5 mW | typ | schematic, conv_typ | met |
+| convert_typ (-0.9 V and +0.9 V after calibration) | 1 LSB (largest of the two); landed build. This build's conv_typ stopped at 305 us at xtrtol 20 and has not run to its end (now at xtrtol 7) | 33 LSB | typ | schematic, conv_typ | met on the landed build |
+| code_m0p9, code_p0p9 (reported) | -0.9 V: 0 LSB (code -24576, k = 4); +0.9 V: +1 LSB (code 24577, k = 28); landed build | reported | typ | schematic, conv_typ | reported |
+| convert (row 1, +0.1 V) | this build: -1, 0, -1 LSB at typ, slow_cold, fast_hot (codes 2730, 2731, 2730; ideal 2731; landed build 2731, 2731, 2730) | ±33 LSB | all | schematic, conv (signoff sim at typ and fast_hot; slow_cold a hand copy of the run folder at xtrtol 25, the setting the deck now selects there) | met |
+| ripple (row 3) | this build: 0 LSB at every corner (the rippled conversion gives the clean one's code) | 5 LSB | all | schematic, conv (as convert) | met |
+| power (row 5) | 0.677 mW, AVDD, mean over the two conversions (167 to 487 us); landed build | 1.5 mW | typ | schematic, conv_typ | met on the landed build |
 | ota1_gain (row 4) | 113.97 to 116.16 dB, 9 of 9 runs (fast_hot 105 C least) | 90 dB | all, -40/27/105 C | schematic, ota1 | met |
 | ota1_pm (row 4) | at least 64.37 deg (fast_hot 105 C, reset), least of integrate, hold and reset | 55 deg | all, -40/27/105 C | schematic, ota1 | met |
 | ota1_cm_settle (row 4) | 0.489 us, 9 of 9 runs (0.989 to 1.489 us on the extracted int1, trial run, not in CI) | 2 us | all, -40/27/105 C | schematic, ota1_cm | met |
@@ -64,11 +64,11 @@ transient, which failed and was removed.
 | ota2_pm | at least 67.95 deg, 9 of 9 runs | 55 deg | all, -40/27/105 C | schematic, ota2 | met |
 | ota2_cm_settle | 0.489 to 0.989 us | 2 us | all, -40/27/105 C | schematic, ota2_cm | met |
 | ota1_out_cm, ota2_out_cm (review R3) | ota1 1.1963 to 1.2042 V, ota2 1.1962 to 1.2074 V | 1.2 ± 0.1 V | all, -40/27/105 C | schematic, ota1, ota2 | met |
-| offset_raw, offset_raw_sigma (row 2, reported) | mean -325 / -341 / -304 uV, sigma 2,264 / 2,122 / 2,405 uV at typ / slow_cold / fast_hot (20 seeds each; the designed half-unit shift taken off) | reported | all, 20 seeds | schematic, offset | reported |
-| sar_offset_sigma (review R6) | 1.65 mV (mean 0.02 mV) | 7 mV | typ, 20 seeds | schematic, sar_offset | met |
-| q2dac_margin, q2dac_delay (review R2, R13) | margin 502.90 to 503.80 ns; qclk to the code at the switch gates 2.35 to 2.89 ns; q equal to the sign of y2 in every cycle | 100 ns | all | schematic, q2dac | met |
-| coarse_k_typ, coarse_k (review R1) | coarse_k 0 at every corner; coarse_k_typ 0 | 1 code | all / typ | schematic, conv, conv_typ | met |
-| sim_cost_typ (reported) | 10.3 s/us with 8 runs sharing the machine, 8.5 s/us in the CI run of 83e5b11 (1,804 Newton iterations per us) | 5 s/us (budget) | typ | conv_typ | missed (stretch row) |
+| offset_raw, offset_raw_sigma (row 2, reported) | landed build: mean -325 / -341 / -304 uV, sigma 2,264 / 2,122 / 2,405 uV at typ / slow_cold / fast_hot (20 seeds each; the designed half-unit shift taken off). This build, from the clean-clone run stopped by hand: +429 / +552 uV, sigma 1,800 / 1,669 uV at typ / slow_cold (20 seeds), -254 / 1,634 uV at fast_hot (10 seeds): the mean moved by about +750 uV, cause not found | reported | all, 20 seeds | schematic, offset | reported |
+| sar_offset_sigma (review R6) | 1.65 mV (mean 0.02 mV); landed build, not rerun on this build | 7 mV | typ, 20 seeds | schematic, sar_offset | met on the landed build |
+| q2dac_margin, q2dac_delay (review R2, R13) | this build: margin 501.43 to 502.54 ns; qclk to the code at the switch gates 3.83 to 4.15 ns (landed build 2.35 to 2.89 ns: the 4-device ls_up charges the mux's sel); q equal to the sign of y2 in every cycle | 100 ns | all | schematic, q2dac | met |
+| coarse_k_typ, coarse_k (review R1) | coarse_k 0 at every corner (this build); coarse_k_typ 0 (landed build) | 1 code | all / typ | schematic, conv, conv_typ | met |
+| sim_cost_typ (reported) | landed build 10.3 s/us (conv_typ); this build's conv_typ has not run to its end; conv 10.3 to 10.7 s/us and make's conversion 11.6 s/us with 7 to 10 simulations sharing the machine | 5 s/us (budget) | typ | conv_typ | missed (stretch row) |
 | offset_cal, inl, noise, model_agree (rows 2, 6, 7) | the model is not built | | | model | pending |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | not built | | | | pending |
 
@@ -111,7 +111,7 @@ the calibration takes the offset out. With the drawn int1 in the converter the c
     make          # builds the controller for ngspice (d_cosim on Icarus) and converts +0.1 V once at typical on
                   # transistors after the start-up calibration; prints the code
     make test     # all that CI runs: the controller's smoke bench, int1's layout, then `signoff run` on
-                  # signoff/zoom.toml and signoff/int1.toml
+                  # signoff/zoom.toml and signoff/int1.toml side by side (each log printed when both end)
 
 `make test` needs `signoff`, the project's sign-off tool, installed on the machine (with ngspice 45, Icarus
 Verilog 13, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`). `signoff run` ends with one verdict line; only
@@ -121,30 +121,36 @@ conversion at reltol 1e-4 and trtol 1 (hours) and prints both codes; `make plots
 
 ## Simulation cost
 
-The whole converter is 579 MOSFETs (ngspice's PSP devices from the kit, through OSDI) and the controller on Icarus.
-ngspice counts are stable from machine to machine; seconds are not, and grow about twofold when the 8 cores are
-all busy.
+The whole converter is 483 MOSFETs (ngspice's PSP devices from the kit, through OSDI) and the controller on Icarus;
+the landed build before this one had 579. Every MOSFET is evaluated at every Newton iteration, so the budget is
+counted as MOSFET evaluations per us of converter time (architecture, "Budgets": 3.3e5). ngspice's counts are the
+same on every machine; seconds are not. On this session's machine the landed build's conv_start (30 us, typ) took
+527.6 s, 17.6 s per us, with two to four other simulations on the 8 cores (2026-12-21).
 
-| run | converter time | Newton iterations per us | accepted / rejected time points per us | ngspice seconds per us | wall |
+| run (hand copies of the conv_start deck, 2026-12-21) | MOSFETs | Newton iterations per us | accepted / rejected points per us | MOSFET evaluations per us |
+|---|---|---|---|---|
+| landed build, xtrtol 10, typ, 30 us (signoff sim conv_start) | 579 | 1,685 | 422 / 49 | 9.8e5 |
+| this build, xtrtol 20, typ / slow_cold / fast_hot, 60 us | 483 | 1,446 / 1,430 / 1,407 | 376 / 380 / 374, 22 to 24 rejected | 7.0e5 / 6.9e5 / 6.8e5 |
+
+| run of this build (2026-12-21, 7 to 10 simulations sharing the 8 cores) | converter time | Newton iterations per us | evaluations per us | s per us | wall |
 |---|---|---|---|---|---|
-| conv, typ / slow_cold / fast_hot (calibration, +0.1 V, +0.1 V with ripple) | 487 us | 1,694 / 1,663 / 1,634 | 424 / 428 / 419 accepted, 45 to 49 rejected | 9.8 / 9.7 / 9.5 | about 80 min each, 8 runs sharing the machine |
-| conv_typ (calibration, -0.9 V, +0.9 V) | 487 us | 1,804 | 453 / 58 | 10.3 | 84 min, 5 to 8 runs sharing the machine |
-| make (bench one: calibration, +0.1 V) | 327 us | 1,701 | 424 / 50 | 9.7 | 53 min with 8 runs sharing the machine |
-| make accuracy's reference (one_ref: reltol 1e-4, trtol 1) | 327 us | 5,493 | 1,329 / 393 | 32.3 | 3 h 12 min, 8 runs sharing the machine |
+| conv, typ / fast_hot, xtrtol 20 (signoff sim) | 487 us | 1,447 / 1,404 | 6.99e5 / 6.78e5 | 10.6 / 10.3 | 86 / 84 min |
+| conv, slow_cold, xtrtol 25 (hand copy of the run folder) | 487 us | 1,354 | 6.54e5 | 10.7 | 87 min |
+| make's conversion (bench one), typ, xtrtol 20 (signoff sim) | 327 us | 1,446 | 6.98e5 | 11.6 | 63 min |
 
-- Per conversion (160 us): about 270,000 Newton iterations, 26 min of ngspice on a busy machine.
-- Accuracy (`make accuracy`, 2026-12-20): 2731 at the benches' settings and 2731 at reltol 1e-4 and trtol 1
-  (ideal 2731): 0 LSB apart, with the same stored calibration offset (1019.2 LSB).
-- Missed: the budget of 5 s of ngspice per us (architecture, "Budgets"; 9.5 to 10.3 here) and `make` within 20
-  minutes (53 min here).
-  What was tried and why the truncation-error tolerance stays at 10 is in the design note on whole-converter
-  simulation time.
-- CI: the clean-clone run of commit 83e5b11 (`.ci/run` with an empty HOME, 2026-12-20) took 4,325 s (72 min:
-  within 90 minutes; the 30-minute aim is missed). signoff/int1.toml ended SIGNOFF PASS; signoff/zoom.toml ended
-  SIGNOFF OPEN with 15 of 24 rows met (only the model, logic and flow rows open), every whole-converter bench run
-  to its end at every corner, and both planted OTA faults caught (faults 2 of 2). Its conversion figures equal
-  those above; conv_typ cost 8.5 s/us there (1,804 Newton iterations, 453 time points per us; conv 7.8 to 8.1 s/us,
-  1,634 to 1,694 iterations per us). The commit after it changes this README and a design note only.
+- What changed: each controller register's Q_N drives its level shifter in place of the kit's DVDD inverter, ls_up
+  lost its output inverter (the clock keeps one, in ls_clk), the cdac's switch gates come from one buffered p2b,
+  and the whole-converter decks run at xtrtol 20 instead of 10 (conv at slow_cold 25, conv_typ 7). The breakpoint
+  grid (0.5 ns for 16 ns after each clock edge) stays: every sparser grid stopped the converter. The design note on
+  whole-converter simulation time lists every attempt with its counts and codes.
+- Codes moved by at most 1 LSB from the landed build's (conv 2731 to 2730 at typ; make's conversion 2731 to 2730).
+- CI: a clean-clone run of this build's first commit (`.ci/run`, empty HOME, 2026-12-21, started 07:03) was
+  stopped by hand after conv at slow_cold stopped with "timestep too small" at 3.19 us; with three trial runs and
+  the helpers' simulations beside it, its conversions ran at half a core each. No clean-clone run of this build
+  has finished. conv_typ at xtrtol 7 has not run to its end on this build.
+- Missed: 3.3e5 evaluations per us, CI within 60 minutes (the whole-converter benches take 84 to 87 min on this
+  machine with the cores shared) and `make` within 20 minutes (63 min). Pending: sim-cost.
+- Not run this session: `make accuracy` (the reference takes hours), cal_pins, sar_offset on this build.
 
 ## Waveforms
 

@@ -106,3 +106,18 @@ Attempts on the step control (same hand copies; "stop" is "timestep too small"; 
 - Q_N is formed beside d_cosim (which passes at most 32 bits) by an XSPICE buffer and inverter of 1 ps each into
   dac_bridges with the flip-flop's 1 ns edges. A dac_bridge with its levels swapped (out_low = DVDD) was tried
   first: it gives the right levels but steps at once, without the ramp, so it was not used.
+
+Full-length runs of this build (483 MOSFETs; signoff sim, or hand copies of a signoff run folder where a setting
+was changed; 2026-12-21, 7 to 10 simulations sharing the 8 cores):
+
+| deck, corner | xtrtol | result | Newton iterations per us | evaluations per us | s per us |
+|---|---|---|---|---|---|
+| conv, slow_cold (clean-clone CI run, stopped by hand afterwards) | 20 | stop at 3.194 us, in the OTAs' start-up after en | | | |
+| conv, slow_cold (hand copies) | 10 / 15 / 25 | 15 ran to its end too (10 still running when written); 25 ran to its end: 2731 and 2731 (ideal 2731), ripple 0 LSB, k 17, m 0.6103, offset 1018.75 LSB | 1,354 (at 25) | 6.54e5 | 10.7 |
+| conv, typ (signoff sim) | 20 | to its end: 2730 and 2730 (landed build 2731), ripple 0 LSB, k 17, m 0.6104, offset 1020 LSB | 1,447 | 6.99e5 | 10.6 |
+| conv, fast_hot (signoff sim) | 20 | to its end: 2730 and 2730 (landed build 2730), ripple 0 LSB, k 17, m 0.6105, offset 1020.5 LSB | 1,404 | 6.78e5 | 10.3 |
+| one (make), typ (signoff sim) | 20 | to its end: 2730 (ideal 2731, landed build 2731), k 17, m 0.6104, offset 1020 LSB | 1,446 | 6.98e5 | 11.6 |
+| conv_typ, typ (signoff sim; hand copies) | 20 / 15 / 25 / 7 | stop at 305.009 / 71.01 / 8.52 us; 7 still running when the session ended | | | |
+
+- conv therefore runs slow_cold (the one corner at 3.0 V, read through `.csparam`) at xtrtol 25 and the others at
+  20; conv_typ runs at 7, as on the landed build, not shown to its end on this build.

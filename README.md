@@ -65,7 +65,7 @@ reasons. No clean-clone CI run of this build finished (see "Simulation cost").
 | ota2_cm_settle | 0.489 to 0.989 us | 2 us | all, -40/27/105 C | schematic, ota2_cm | met |
 | ota1_out_cm, ota2_out_cm (review R3) | ota1 1.1963 to 1.2042 V, ota2 1.1962 to 1.2074 V | 1.2 ± 0.1 V | all, -40/27/105 C | schematic, ota1, ota2 | met |
 | offset_raw, offset_raw_sigma (row 2, reported) | landed build: mean -325 / -341 / -304 uV, sigma 2,264 / 2,122 / 2,405 uV at typ / slow_cold / fast_hot (20 seeds each; the designed half-unit shift taken off). This build, from the clean-clone run stopped by hand: +429 / +552 uV, sigma 1,800 / 1,669 uV at typ / slow_cold (20 seeds), -254 / 1,634 uV at fast_hot (10 seeds): the mean moved by about +750 uV, cause not found | reported | all, 20 seeds | schematic, offset | reported |
-| sar_offset_sigma (review R6) | 1.65 mV (mean 0.02 mV); landed build, not rerun on this build | 7 mV | typ, 20 seeds | schematic, sar_offset | met on the landed build |
+| sar_offset_sigma (review R6) | 1.65 mV (mean 0.02 mV); landed build. This build, 2 seeds only: -2.11 and -0.70 mV, no run void (signoff sim, 2026-12-21) | 7 mV | typ, 20 seeds | schematic, sar_offset | met on the landed build |
 | q2dac_margin, q2dac_delay (review R2, R13) | this build: margin 501.43 to 502.54 ns; qclk to the code at the switch gates 3.83 to 4.15 ns (landed build 2.35 to 2.89 ns: the 4-device ls_up charges the mux's sel); q equal to the sign of y2 in every cycle | 100 ns | all | schematic, q2dac | met |
 | coarse_k_typ, coarse_k (review R1) | coarse_k 0 at every corner (this build); coarse_k_typ 0 (landed build) | 1 code | all / typ | schematic, conv, conv_typ | met |
 | sim_cost_typ (reported) | landed build 10.3 s/us (conv_typ); this build's conv_typ has not run to its end; conv 10.3 to 10.7 s/us and make's conversion 11.6 s/us with 7 to 10 simulations sharing the machine | 5 s/us (budget) | typ | conv_typ | missed (stretch row) |
@@ -150,7 +150,7 @@ same on every machine; seconds are not. On this session's machine the landed bui
   has finished. conv_typ at xtrtol 7 has not run to its end on this build.
 - Missed: 3.3e5 evaluations per us, CI within 60 minutes (the whole-converter benches take 84 to 87 min on this
   machine with the cores shared) and `make` within 20 minutes (63 min). Pending: sim-cost.
-- Not run this session: `make accuracy` (the reference takes hours), cal_pins, sar_offset on this build.
+- Not run this session: `make accuracy` (the reference takes hours), cal_pins, sar_offset over all 20 seeds on this build.
 
 ## Waveforms
 

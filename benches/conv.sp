@@ -13,7 +13,7 @@ Vinn inn_s 0 {vcmi-vin/2}
 set num_threads=1
 * xtrtol 20: ngspice forces 1 on decks with 'A' devices; 20 takes 15 % fewer Newton iterations than 10 and
 * ran 60 us at every corner (design note on whole-converter simulation time). slow_cold, the one corner at 3.0 V,
-* stopped at 20 with "timestep too small" at 3.19 us, in the OTAs' start-up, and ran to its end at 25
+* stopped at 20 with "timestep too small" at 3.19 us, 194 ns after en rises, and ran to its end at 25
 if vdd_run < 3.1
   set xtrtol=25
 else

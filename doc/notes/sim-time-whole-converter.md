@@ -112,7 +112,7 @@ was changed; 2026-12-21, 7 to 10 simulations sharing the 8 cores):
 
 | deck, corner | xtrtol | result | Newton iterations per us | evaluations per us | s per us |
 |---|---|---|---|---|---|
-| conv, slow_cold (clean-clone CI run, stopped by hand afterwards) | 20 | stop at 3.194 us, in the OTAs' start-up after en | | | |
+| conv, slow_cold (clean-clone CI run, stopped by hand afterwards) | 20 | stop at 3.194 us, 194 ns after en rises (the OTAs start) | | | |
 | conv, slow_cold (hand copies) | 10 / 15 / 25 | 15 ran to its end too (10 still running when written); 25 ran to its end: 2731 and 2731 (ideal 2731), ripple 0 LSB, k 17, m 0.6103, offset 1018.75 LSB | 1,354 (at 25) | 6.54e5 | 10.7 |
 | conv, typ (signoff sim) | 20 | to its end: 2730 and 2730 (landed build 2731), ripple 0 LSB, k 17, m 0.6104, offset 1020 LSB | 1,447 | 6.99e5 | 10.6 |
 | conv, fast_hot (signoff sim) | 20 | to its end: 2730 and 2730 (landed build 2730), ripple 0 LSB, k 17, m 0.6105, offset 1020.5 LSB | 1,404 | 6.78e5 | 10.3 |

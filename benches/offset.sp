@@ -1,8 +1,14 @@
 rouse-zoom offset: input-referred offset of the input stage before calibration (cdac + int1), with kit mismatch
 * Inputs shorted, both codes 16 (differential DAC 0 V), fine cycles from rst's fall at 1.13 us. vos_uv is the change
-* of y1 from the end of ph1 in cycle 1 to that in cycle 3, halved (Cs/Ci1 = 1), signed as an input; y1_cm_drift_mv
-* is the change of the y1 common mode between those two samples. The cdac's designed half-unit shift (half a coarse
-* LSB, from the kit's area and edge capacitance of its two plate sizes) is taken off: vos_uv is the offset alone.
+* of y1 over one integration, from the end of ph1 in cycle 1 to that in cycle 2 (Cs/Ci1 = 1), signed as an input;
+* y1_cm_drift_mv is the change of the y1 common mode between those two samples. The cdac's designed half-unit shift
+* (half a coarse LSB, from the kit's area and edge capacitance of its two plate sizes) is taken off: vos_uv is the
+* offset alone.
+* One integration: in the two-integration deck of b8e8a71 the second differed from the first by 3.1 uV or less (typ,
+* seeds 1 and 2), and each clock edge costs about 270 time points.
+* reltol stays 1e-4: at 1e-3 (or trtol 20) trial copies stopped with "timestep too small" (a NaN at node ibias) in
+* 6 of 9 (1 of 8) typ seeds, at power-up and at clock edges. The power-up sequence stays for the same reason: a copy
+* with the clock high from the start stopped that way in 5 of 20 slow_cold seeds.
 * KLU: with Sparse, factoring the matrix (the cdac on its two top plates) took most of the run time.
 * rshunt: a 1 Tohm path from every node lets the operating point at t = 0 solve (capacitor-only nodes such as
 * xint1.xota.san); without it each run starts from ngspice's fall-back.
@@ -11,8 +17,12 @@ rouse-zoom offset: input-referred offset of the input stage before calibration (
 Vshift shift 0 {75e-3*(5.1*5.1*cap_carea+4*5.1*40e-18)/(7.25*7.25*cap_carea+4*7.25*40e-18)}
 
 * SUPPLIES
-Vavdd avdd 0 PWL(0 0 50n {vdd})
-Vdvdd dvdd 0 PWL(0 0 50n {dvdd})
+* the ramps in ten straight pieces: each corner is a breakpoint, so no step spans more than 5 ns of them (with
+* 50 ns steps allowed and plain ramps, 4 of 20 slow_cold seeds stopped at 10 ns, "timestep too small")
+Vavdd avdd 0 PWL(0 0 5n {vdd*1/10} 10n {vdd*2/10} 15n {vdd*3/10} 20n {vdd*4/10} 25n {vdd*5/10} 30n {vdd*6/10}
++ 35n {vdd*7/10} 40n {vdd*8/10} 45n {vdd*9/10} 50n {vdd*10/10})
+Vdvdd dvdd 0 PWL(0 0 5n {dvdd*1/10} 10n {dvdd*2/10} 15n {dvdd*3/10} 20n {dvdd*4/10} 25n {dvdd*5/10} 30n {dvdd*6/10}
++ 35n {dvdd*7/10} 40n {dvdd*8/10} 45n {dvdd*9/10} 50n {dvdd*10/10})
 * IBIAS after the supplies: with both ramps together the run stopped at 9 ns (ss, 3.6 V, -40 C, node ibias)
 IBS avdd ibias PWL(0 0 60n 0 110n 10u)
 * IBIAS pin: pad and wire, about 1 pF (estimate). Without it the bare ibias node, fed only by the ideal source,
@@ -93,8 +103,9 @@ Xw_clk clk_h 0 cparasitic c=15f
 
 .control
 set num_threads=1
-save v(avdd) v(y1p) v(y1n) v(shift)
-tran 5n 3.6u 0 5n
+save v(avdd) v(y1p) v(y1n) v(shift) v(p1t) v(p2t)
+* largest step 50 ns: between edges nothing moves
+tran 5n 2.6u 0 50n
 let y1=v(y1p)-v(y1n)
 let y1c=(v(y1p)+v(y1n))/2
 let y1a=999
@@ -102,16 +113,23 @@ let y1b=999
 let y1cma=999
 let y1cmb=999
 meas tran y1a find y1 at=1.58u
-meas tran y1b find y1 at=3.58u
+meas tran y1b find y1 at=2.58u
 meas tran y1cma find y1c at=1.58u
-meas tran y1cmb find y1c at=3.58u
+meas tran y1cmb find y1c at=2.58u
 let shift_v=999
 meas tran shift_v find v(shift) at=1u
-let vos_uv=(y1b-y1a)/2*1e6-shift_v*1e6
+let vos_uv=(y1b-y1a)*1e6-shift_v*1e6
+* phases: p1t (sample) in the first high half after rst, p2t (integrate) in the low half after it
+let vav=-1
+let p1t_max=-1
+let p2t_max=-1
+meas tran vav find v(avdd) at=1u
+meas tran p1t_max max v(p1t) from=1.15u to=1.55u
+meas tran p2t_max max v(p2t) from=1.65u to=2.05u
 let y1_cm_v=y1cmb
 let y1_cm_drift_mv=(y1cmb-y1cma)*1000
 let y1_end_mv=y1b*1000
-let failed=(y1a = 999) | (y1b = 999) | (shift_v = 999)
+let failed=(y1a = 999) | (y1b = 999) | (shift_v = 999) | (p1t_max lt vav/2) | (p2t_max lt vav/2)
 if failed
   let vos_uv=999
   let y1_cm_v=999

@@ -64,7 +64,7 @@ reasons. No clean-clone CI run of this build finished (see "Simulation cost").
 | ota2_pm | at least 67.95 deg, 9 of 9 runs | 55 deg | all, -40/27/105 C | schematic, ota2 | met |
 | ota2_cm_settle | 0.489 to 0.989 us | 2 us | all, -40/27/105 C | schematic, ota2_cm | met |
 | ota1_out_cm, ota2_out_cm (review R3) | ota1 1.1963 to 1.2042 V, ota2 1.1962 to 1.2074 V | 1.2 ± 0.1 V | all, -40/27/105 C | schematic, ota1, ota2 | met |
-| offset_raw, offset_raw_sigma (row 2, reported) | landed build: mean -325 / -341 / -304 uV, sigma 2,264 / 2,122 / 2,405 uV at typ / slow_cold / fast_hot (20 seeds each; the designed half-unit shift taken off). This build, from the clean-clone run stopped by hand: +429 / +552 uV, sigma 1,800 / 1,669 uV at typ / slow_cold (20 seeds), -254 / 1,634 uV at fast_hot (10 seeds): the mean moved by about +750 uV, cause not found | reported | all, 20 seeds | schematic, offset | reported |
+| offset_raw, offset_raw_sigma (row 2, reported) | landed build: mean -325 / -341 / -304 uV, sigma 2,264 / 2,122 / 2,405 uV at typ / slow_cold / fast_hot (20 seeds each; the designed half-unit shift taken off). This build, from the clean-clone run stopped by hand: +429 / +552 uV, sigma 1,800 / 1,669 uV at typ / slow_cold (20 seeds), -254 / 1,634 uV at fast_hot (10 seeds). The committed, cheaper deck (one integration) on this build: mean +429 / +372 / +487 uV, sigma 1,800 / 1,712 / 1,886 uV (20 seeds each; at typ within 1 uV of the previous deck seed by seed). Against the landed build the mean moved by about +750 uV; the mismatch draws follow the device order, which this build changed, and no other cause was found | reported | all, 20 seeds | schematic, offset | reported |
 | sar_offset_sigma (review R6) | 1.65 mV (mean 0.02 mV); landed build. This build, 2 seeds only: -2.11 and -0.70 mV, no run void (signoff sim, 2026-12-21) | 7 mV | typ, 20 seeds | schematic, sar_offset | met on the landed build |
 | q2dac_margin, q2dac_delay (review R2, R13) | this build: margin 501.43 to 502.54 ns; qclk to the code at the switch gates 3.83 to 4.15 ns (landed build 2.35 to 2.89 ns: the 4-device ls_up charges the mux's sel); q equal to the sign of y2 in every cycle | 100 ns | all | schematic, q2dac | met |
 | coarse_k_typ, coarse_k (review R1) | coarse_k 0 at every corner (this build); coarse_k_typ 0 (landed build) | 1 code | all / typ | schematic, conv, conv_typ | met |

@@ -157,7 +157,10 @@ module zoom_ctrl #(
             if (nxt == 8'(C_FINE1 + 2)) begin
                 fine <= acc2;
                 // the calibration's value holds the cdac's half-unit shift, so subtracting it removes both
+                // the half-unit shift puts the top of the fine range at +1.1625 V, where the code is 32768 less the
+                // stored offset: past it the loop overloads (every decision 1 after the first), and that saturates
                 if (kind == CAL)                    offset <= sat20(val_q2);
+                else if (kc == 5'd30 && acc1 >= 8'(NFINE - 1)) dout <= 16'h7fff;
                 else if (code_r > 22'sd32767)       dout <= 16'h7fff;
                 else if (code_r < -22'sd32768)      dout <= 16'h8000;
                 else                                dout <= code_r[15:0];

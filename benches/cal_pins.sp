@@ -3,6 +3,7 @@ rouse-zoom cal_pins: the start-up calibration with a signal on the pins (design 
 * stores at 0 V: the cdac opens the pins and shorts both buses at VREF/2 while cal is high. Run at vin = -1.1, 0
 * and +1.1 V (signoff sim --at vin=...); benches/conv_post.py prints offset_lsb.
 .include benches/inc/converter.inc
+Xadc inp inn vref ibias clk rst_n avdd dvdd 0 zoom_adc
 .model zoom_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl"])
 .param vin=1.1 vcmi=0.6
 Vrip avdd_s avdd_a 0

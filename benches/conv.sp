@@ -3,6 +3,7 @@ rouse-zoom conv: start-up calibration, +0.1 V clean, +0.1 V with supply ripple, 
 * 100 kHz square ripple with 5 ns edges, its edges at sampling instants (falling clock edges). benches/conv_post.py
 * reads the codes from conversions.txt and the run counts and applied inputs from this log.
 .include benches/inc/converter.inc
+Xadc inp inn vref ibias clk rst_n avdd dvdd 0 zoom_adc
 .model zoom_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl"])
 .param vin=0.1 vcmi=0.6
 Vrip avdd_s avdd_a pulse(0 0.02 327.5u 5n 5n 4.995u 10u)

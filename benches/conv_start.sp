@@ -3,6 +3,7 @@ rouse-zoom conv_start: the first 30 us of the converter on transistors at typica
 * Conversion 0 (the calibration, k forced to 16) starts at 7 us: sample in the high half of cycle 0, SAR in cycles
 * 1-5 (8-13 us), fine cycles from 14 us. doc/plots.py reads conv_start.raw from the run folder.
 .include benches/inc/converter.inc
+Xadc inp inn vref ibias clk rst_n avdd dvdd 0 zoom_adc
 .model zoom_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl"])
 .param vcmi=0.6
 Vrip avdd_s avdd_a 0

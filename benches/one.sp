@@ -1,5 +1,6 @@
 rouse-zoom one: start-up calibration, then one conversion of +0.1 V (make's main job)
 .include benches/inc/converter.inc
+Xadc inp inn vref ibias clk rst_n avdd dvdd 0 zoom_adc
 .model zoom_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl"])
 .param vin=0.1 vcmi=0.6
 Vrip avdd_s avdd_a 0

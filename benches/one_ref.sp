@@ -1,5 +1,6 @@
 rouse-zoom one_ref: the conversion of bench one at gear, reltol 1e-4 and trtol 1 (make accuracy's reference)
 .include benches/inc/converter.inc
+Xadc inp inn vref ibias clk rst_n avdd dvdd 0 zoom_adc
 .model zoom_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl"])
 .options reltol=1e-4
 .param vin=0.1 vcmi=0.6

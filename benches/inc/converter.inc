@@ -1,4 +1,4 @@
-* Sources and the converter, shared by the whole-converter decks.
+* Sources shared by the whole-converter decks; each deck places the converter (Xadc) after its own step control.
 * Supplies on at t = 0 with every node at zero charge (uic: the converter's latches and switched-capacitor nodes
 * have no defined operating point); RST_N rises at 2.3 us, the controller enables the OTAs at 3 us and starts
 * conversion j at 7 + 160 j us; conversion 0 is the start-up calibration.
@@ -46,6 +46,3 @@ Rstep4 step4 0 1meg
 Rstep5 step5 0 1meg
 Rstep6 step6 0 1meg
 Rstep7 step7 0 1meg
-
-* CONVERTER
-Xadc inp inn vref ibias clk rst_n avdd dvdd 0 zoom_adc

@@ -121,3 +121,50 @@ was changed; 2026-12-21, 7 to 10 simulations sharing the 8 cores):
 
 - conv therefore runs slow_cold (the one corner at 3.0 V, read through `.csparam`) at xtrtol 25 and the others at
   20; conv_typ runs at 7, as on the landed build, not shown to its end on this build.
+
+## Fourth attempt: the charge tolerance and the OTAs' start (kept in conv_typ)
+
+- Measured first (2026-12-21): conv_start of the landed build alone on this session's machine, 265.6 s for 30 us
+  (8.85 s per us, 1,448 Newton iterations and 375 accepted points per us, 6.1 ms an iteration). A profile of the
+  same deck (perf, 8 us): the kit's PSP model 64 % of the time (its eval 42 %, pow, log and exp 13 %), the
+  matrix 16 %, the rest ngspice; KLU in place of Sparse took 2.4 times the iterations (28,025 against 11,447).
+- The idea: with `chgtol` 1e-13 instead of the default 1e-14, the truncation error of a charge under 1e-13 C is held
+  to reltol of 1e-13 C rather than of the charge itself. The logic gates' gate and junction charges are
+  femtocoulombs, and they forced most of the rejected points. 20 us of conv_start, xtrtol 20 (hand copies,
+  controller linked, 2026-12-21; "it" is Newton iterations, points accepted / rejected):
+
+| options | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| as committed (chgtol 1e-14) | 28,927 it, 7,462 / 468 points | 28,208 it, 446 rejected | 28,100 it, 457 rejected |
+| chgtol 1e-13 | 23,846 it, 6,405 / 73 | 23,613 it, 55 rejected | 23,638 it, 48 rejected |
+| chgtol 5e-14 | stop at 3.210 us | 24,799 it, 118 rejected | stop at 3.121 us |
+| chgtol 1e-13, abstol 1e-10, vntol 1e-5 | 22,766 it, 71 rejected | 22,178 it, 55 rejected | stop at 3.135 us |
+| chgtol 1e-12, abstol 1e-9, vntol 1e-4 | stop at 3.115 us | | |
+| abstol 1e-10, vntol 1e-5 | 27,163 it, 475 rejected | | |
+| chgtol 1e-13, xtrtol 25 | 23,602 it | 23,942 it | stop at 3.217 us |
+| chgtol 1e-13, grid every 1 ns | stop at 7.514 us | 17,855 it | stop at 9.513 us |
+
+- Five of these stops, and the conv deck's at slow_cold with chgtol 1e-13 (3.092 us), lay 90 to 220 ns after en
+  rises, while the OTAs start. Breakpoints every 0.5 ns from 3.0 to 3.6 us (a pulse source with a pulse count, in
+  benches/inc/converter.inc) carried all six of those decks past 5 us, for about 4,600 points once a run.
+- Full length with chgtol 1e-13 and the start-up breakpoints (signoff sim of the conv and conv_typ decks, and hand
+  copies of their run folders with xtrtol changed; 2026-12-21, 6 to 11 simulations sharing the machine):
+
+| deck, corner | xtrtol | result |
+|---|---|---|
+| conv, slow_cold | 20 / 25 | stop at 81.010 us / 28.009 us |
+| conv, fast_hot | 20 | stop at 159.009 us |
+| conv_typ, typ | 20 | stop at 223.009 us |
+| conv, typ | 20 | to its end: 2731 and 2731 (ideal 2731), ripple 0 LSB; 1,237 iterations and 336 accepted points per us, 5.98e5 MOSFET evaluations per us (1,447 and 6.99e5 before) |
+| conv_typ, typ | 15 | to its end: -24577 and 24576 (ideal -24576 and 24576), error at most 1 LSB, 0.677 mW; 1,283 iterations and 342 accepted points per us, 6.2e5 evaluations per us |
+| the model bench's +0.1 V deck, slow_cold | 20 | stop at 81.010 us, the same instant as conv: the two decks share their step sequence |
+
+- Every stop in the fine cycles lay 8.8 to 10.2 ns after a rising clock edge, where the quantizer decides; that the
+  looser charge tolerance lengthens the steps across its regeneration is a guess, not shown. Runs with xtrtol 10 and 15 at slow_cold and fast_hot, and with 0.25 ns breakpoints 8 to 11 ns after each
+  rising edge, were stopped by hand unfinished: at the machine's load they could not end before the session's CI
+  run had to start.
+- Kept for conv_typ alone, whose deck ran to its end with it (xtrtol 15, the run folder signoff writes for it is the
+  one that ran, comments and the split options line aside): it was the longest run in CI at xtrtol 7. conv keeps
+  the landed netlist, step for step (its run folders compared line by line with the landed ones), since no setting
+  with chgtol 1e-13 was shown to its end at slow_cold and fast_hot; to that end every deck now places Xadc itself,
+  after its own step control.

@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 
 CTRL_SRC := rtl/zoom_ctrl.sv sim/zoom_ctrl_cosim.sv
 
-.PHONY: all ctrl layout one accuracy plots test ctrl-smoke signoff clean
+.PHONY: all ctrl layout one accuracy plots model-plots datasheet test ctrl-smoke model-test signoff clean
 
 all: one
 
@@ -45,6 +45,17 @@ plots: ctrl layout
 	signoff sim signoff/zoom.toml conv_start --corner typ | tee $(BUILD)/conv_start.log
 	$(PYTHON) doc/plots.py $(BUILD)/signoff/zoom.sim.conv_start/spec/conv_start/typ
 
+# the datasheet's model plots: the model bench at every corner and seed (about half an hour on three cores), then the
+# INL of the worst seed at each corner and the calibrated offset's histogram (doc/model_inl.png, doc/model_offset.png)
+model-plots:
+	signoff sim signoff/zoom.toml model -j 3 | tee $(BUILD)/model.log
+	$(PYTHON) model/plots.py $(BUILD)/signoff/zoom.sim.model/spec/model doc
+
+# the datasheet's table of electrical characteristics from the last sign-off run (make test); generated text in
+# doc/datasheet.md between its markers
+datasheet:
+	$(PYTHON) doc/datasheet_table.py doc/datasheet.md $(BUILD)/signoff/zoom $(BUILD)/signoff/int1
+
 # the controller around an ideal converter (a smoke bench, not the specification's logic bench)
 ctrl-smoke: $(BUILD)/tb_ctrl
 	vvp -n $(BUILD)/tb_ctrl | tee $(BUILD)/ctrl_smoke.log
@@ -52,6 +63,10 @@ ctrl-smoke: $(BUILD)/tb_ctrl
 $(BUILD)/tb_ctrl: rtl/zoom_ctrl.sv tests/ctrl/tb_zoom_ctrl.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
+
+# the model's own tests (known answers, worst picks in both orders, missing or garbled block figures)
+model-test:
+	$(PYTHON) -m unittest model.test_zoom_model
 
 # sign-off: every configuration in signoff/, side by side (the whole converter sets the time; int1's checks fit
 # beside it); only SIGNOFF PASS is signed off, SIGNOFF OPEN lists what is pending
@@ -69,7 +84,7 @@ signoff: ctrl layout
 	  tail -n 1 $$log | grep -qx 'exit 0' || status=1; \
 	done; exit $$status
 
-test: ctrl-smoke signoff
+test: ctrl-smoke model-test signoff
 	@echo "pending items (signoff/pending):"; cat signoff/pending
 
 clean:

@@ -2,7 +2,8 @@ Design review table
 ===================
 
 We keep every review finding here: the design review of the plan (R1 to R9), the review of the first build (R10
-to R13 and its lesser points) and the second review's cases. Each entry gives the failing case, its severity, the
+to R13 and its lesser points), the second review's cases and the review of the corners-and-int1 build (R14,
+R15 and its lesser points). Each entry gives the failing case, its severity, the
 fix or the reason for none, the test or run that shows it, and the figure with the run that made it, and the
 findings met when int1 was drawn. "Schematic" means transistors with estimated wire loads; "extracted" means
 Magic's capacitance extraction of the drawn int1. Rows named in backquotes are rows of ``signoff/zoom.toml``.
@@ -89,7 +90,10 @@ run; *minor*, a figure off by less than its margin.
        sharing the machine (signoff sim, 2026-12-20); the clean-clone CI run took 81 min (2026-12-20). On a
        slower machine a clean-clone run of b8e8a71 took 160 min and failed (2026-12-21). Next build: 483 MOSFETs,
        6.8e5 to 7.0e5 MOSFET evaluations per us against 9.8e5 (hand copies, 60 us at each corner, 2026-12-21);
-       the budget of 3.3e5 and CI within 60 min are missed (pending: sim-cost).
+       the budget of 3.3e5 and CI within 60 min are missed (pending: sim-cost). The landing of e1988c6 took
+       111 min. conv_typ with chgtol 1e-13, breakpoints while the OTAs start and xtrtol 15: 1,283 iterations and
+       6.2e5 evaluations per us, codes -24577 and 24576 (hand copy of the signoff run folder, 2026-12-21,
+       schematic); the same step control stopped conv at slow_cold and fast_hot, so conv keeps the landed one.
    * - R10
      - ota1 at fast_hot 105 C: one operating point for all copies fails, the bench prints -999.
      - major
@@ -200,3 +204,54 @@ run; *minor*, a figure off by less than its margin.
      - None within the session: ``signoff/zoom.toml`` keeps int1's schematic; pending ``int1-in-converter``.
      - conv and conv_typ on the extracted int1 (trial runs).
      - typ and fast_hot +0.1 V: 2730 (ideal 2731); conv_typ -0.9 V: -24577 (trial runs, 2026-12-20, extracted).
+   * - R14
+     - Row 4 asks for extracted layout, but int1 has no layout key in ``signoff/zoom.toml``: row 4, ota1_cm, offset
+       and every conversion simulate its schematic. The layout shares no diffusion (fp 35.7 um2 of junction against
+       22.2 in the schematic, 60.9 fF of wiring) and leaves two floating metal islands.
+     - major
+     - Not yet: carried by the issue on the drawn first integrator; pending ``int1-in-converter`` and
+       ``ota1-ac-extracted``.
+     - ota1 and ota1_cm on the extracted int1 in all nine runs; conv and conv_typ on it at every corner.
+     - trial runs on the extracted core: pm 57.0 deg at fast_hot 105 C against 64.4 on the schematic; three of nine
+       operating points unsolved (2026-12-20, extracted).
+   * - R15
+     - No transistor conversion reaches a coarse threshold, the over-range parts of the interval or k = 30 with
+       code_b = 32 (since the half-unit shift: -0.9 V at k = 4, +0.9 V at k = 28, +0.1 V at k = 17, m 0.5 or 0.61).
+     - major
+     - Not yet on transistors (the issue on the drawn first integrator). The controller's side of these cases runs
+       in the logic bench: every coarse boundary, code 32 and the over-range; there the positive over-range read
+       31598 instead of 0x7fff, fixed (note on the controller's positive over-range).
+     - make target converting -37.5 mV and +1.1 V on transistors (not built); logic bench, row ``logic_bench``.
+     - logic bench: 0 failures in 245 conversions and 21 resets (signoff sim, 2026-12-21, RTL).
+   * - third review, lesser
+     - phase_gen's gap at 3.6 V and -40 C: 3.92 ns at ff, 4.64 ns at ss, against 5 ns.
+     - minor
+     - Not yet (the issue on the drawn first integrator); pending ``crossed-phase_gen-gap``.
+     - a phase_gen row at every corner with temp -40, 27 and 105 C (not built).
+     - crossed-corner unit runs (2026-12-20, schematic).
+   * - third review, lesser
+     - The quantizer decides as int2's ph1 switches connect Cs2 to y1, so the y1 term may be disturbed.
+     - minor
+     - Not yet (the issue on the drawn first integrator).
+     - a run printing the differential y1 at the decision and 5 ns before (not built).
+     - none yet.
+   * - third review, lesser
+     - The ripple row runs on the nominal, symmetric schematic, where 0 LSB follows from symmetry.
+     - minor
+     - Not yet: the ripple row moves to the extracted int1 with R14.
+     - conv on the extracted int1 (not run in CI).
+     - 0 LSB at every corner on the schematic (conv, 2026-12-21).
+   * - third review, lesser
+     - Pending reasons out of date: the model row asks for k forced to 15 and to 16; ota1-ac-extracted lists typ
+       27 C twice; the int1 note calls the stored offset half-LSB; notes name scratch paths.
+     - minor
+     - The model bench prints both k cases and scores the larger (offset_cal, pending: see its reason); the other
+       reasons and notes are for the issue on the drawn first integrator.
+     - model bench (offset_cal_k15_uv, offset_cal_k16_uv).
+     - see ``offset_cal`` in the README (model, 2026-12-21).
+   * - third review, lesser
+     - The raw offset's sigma falls on the extracted int1 because the kit draws dl and dw per instance.
+     - minor
+     - None: the schematic's single ng = 6 draw is the pessimistic figure (tool notes).
+     - offset bench on the schematic.
+     - sigma 1,712 to 1,886 uV at the three corners (offset, 20 seeds each, 2026-12-21, schematic).

@@ -30,15 +30,17 @@ DVDD = 1.08–1.32 V, -40 to 105 C.
             bias: IBIAS diode (always on) -> ib1 (ota1), ib2 (ota2), gated by en
 ```
 
-Blocks, one hand-written SPICE subcircuit a file on the kit's sg13_hv devices and cap_cmim, the reason for each
-size beside the device: `cells/cdac.spice`, `sar_latch`, `ota1`, `int1`, `ota2`, `int2`, `quantizer`, `ls_up`, `ls_clk`,
+Blocks, one hand-written SPICE subcircuit a file on the kit's sg13_hv devices and cap_cmim, the reason for each size
+beside the device: `cells/cdac.spice`, `sar_latch`, `ota1`, `int1`, `ota2`, `int2`, `quantizer`, `ls_up`, `ls_clk`,
 `ls_down`, `phase_gen`, `bias`. Top level: `cells/zoom_adc.spice` (instances, estimated wire loads from the kit's
-cparasitic, each controller register's Q and Q_N into its level shifter, the kit's sg13g2 inverter for the clock pin's
-complement, the controller through ngspice's d_cosim on Icarus).
-Controller: `rtl/zoom_ctrl.sv`. Benches: plain ngspice decks in `benches/`, run by `signoff` (configuration
-`signoff/zoom.toml`, which includes the specification's locked rows). Where the built design departs from the
-plan's ports and timing, the note "Changes to the plan's ports and timing" says why; every review finding, its fix,
-test and figure is in the design review table; each design failure met on the way has its note under `doc/notes/`.
+cparasitic, each controller register's Q and Q_N into its level shifter, the kit's sg13g2 inverter for the clock
+pin's complement, the controller through ngspice's d_cosim on Icarus). Controller: `rtl/zoom_ctrl.sv`, with its
+self-checking bench and reset test in `tests/logic/` (Icarus) and the kit's stock OpenROAD flow in `flow/`. Model of
+errors and noise: `model/zoom_model.py`, fed by the block simulations of `model/bench.py` at each corner and seed.
+Benches: plain ngspice decks in `benches/`, run by `signoff` (configuration `signoff/zoom.toml`, which includes the
+specification's locked rows). Where the built design departs from the plan's ports and timing, the note "Changes to
+the plan's ports and timing" says why; every review finding, its fix, test and figure is in the design review table;
+each design failure met on the way has its note under `doc/notes/`.
 
 ## Results
 
@@ -69,8 +71,14 @@ reasons. No clean-clone CI run of this build finished (see "Simulation cost").
 | q2dac_margin, q2dac_delay (review R2, R13) | this build: margin 501.43 to 502.54 ns; qclk to the code at the switch gates 3.83 to 4.15 ns (landed build 2.35 to 2.89 ns: the 4-device ls_up charges the mux's sel); q equal to the sign of y2 in every cycle | 100 ns | all | schematic, q2dac | met |
 | coarse_k_typ, coarse_k (review R1) | coarse_k 0 at every corner (this build); coarse_k_typ 0 (landed build) | 1 code | all / typ | schematic, conv, conv_typ | met |
 | sim_cost_typ (reported) | landed build 10.3 s/us (conv_typ); this build's conv_typ has not run to its end; conv 10.3 to 10.7 s/us and make's conversion 11.6 s/us with 7 to 10 simulations sharing the machine | 5 s/us (budget) | typ | conv_typ | missed (stretch row) |
-| offset_cal, inl, noise, model_agree (rows 2, 6, 7) | the model is not built | | | model | pending |
-| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | not built | | | | pending |
+| offset_cal (row 2) | the larger of k forced to 15 and to 16 at 0 V: 18 to 385 uV, 14 of 59 runs over 150 uV (all from the k = 15 case; k = 16 gives 0, the model holding no noise); fast_hot seed 5 gave no figure | 150 uV | all, 20 seeds | model, model (signoff sim, 2026-12-21) | pending |
+| inl (row 6) | 4.2 to 15.3 LSB in 59 of 60 runs (worst seed 11 at every corner); fast_hot seed 5 gave no figure (its quantizer trip sweep) | 33 LSB | all, 20 seeds | model, model (signoff sim, 2026-12-21) | pending |
+| inl_nominal (project row) | 1 LSB, the nominal circuit at typ; a cdac fault by hand (16-unit group 4 % small on one side, patched copy) gives 325 LSB | 33 LSB | typ | model, model (signoff sim, 2026-12-21) | met |
+| noise (row 7) | 13.46 / 11.32 / 16.02 uV rms at typ / slow_cold / fast_hot: an estimate from ota1's .noise and sampling kT/C, not a noise simulation of the clocked loop | 20 uV | all | model, model (signoff sim, 2026-12-21) | met |
+| model_agree | not in the bench yet (CI time, see "Simulation cost"); a first cut with the conversion at typ gave 2731 on transistors and on the model, 0 LSB (scratch configuration, 2026-12-21) | 16 LSB | all | model and schematic | pending |
+| logic_bench | 0 failed checks: 245 conversions against a behavioural loop (sweep over +-1.1 V, every coarse boundary, code 32, over-range to +-1.4 V, calibration with loop offsets) and 21 resets across a conversion; the planted CoI fault gives 415 | 0 | Icarus | RTL, logic (signoff sim, 2026-12-21) | met |
+| logic_reset | 0 unknown outputs in 6,496 samples of 54 output bits (inputs X while reset is held, then random) | 0 | Icarus | RTL, logic (signoff sim, 2026-12-21) | met |
+| flow_route, flow_setup, flow_hold | 0 violations; setup slack 299.2 ns, hold slack 0.105 ns, worst of slow_1p08V_125C and fast_1p32V_m40C with a 5 % derate; 1,700 cells on a 220 x 220 um die | 0 / 0 ns / 0 ns | slow, fast | routed, flow (signoff sim, 2026-12-21) | met |
 
 Also printed by the conversion benches (conv, 2026-12-20): the calibration common mode (review R4) y1 1.1977 to
 1.2021 V and y2 1.2004 to 1.2020 V at the end of the first fine cycle; the stored offset 1018.8 to 1020.5 LSB, of
@@ -110,47 +118,47 @@ the calibration takes the offset out. With the drawn int1 in the converter the c
 
     make          # builds the controller for ngspice (d_cosim on Icarus) and converts +0.1 V once at typical on
                   # transistors after the start-up calibration; prints the code
-    make test     # all that CI runs: the controller's smoke bench, int1's layout, then `signoff run` on
-                  # signoff/zoom.toml and signoff/int1.toml side by side (each log printed when both end)
+    make test     # all that CI runs: the controller's smoke bench, the model's own tests, int1's layout, then
+                  # `signoff run` on signoff/zoom.toml and signoff/int1.toml side by side (each log printed when both end)
 
 `make test` needs `signoff`, the project's sign-off tool, installed on the machine (with ngspice 45, Icarus
 Verilog 13, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`). `signoff run` ends with one verdict line; only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-`signoff/pending`, which CI prints; it is not a sign-off. `make accuracy` runs make's conversion beside the same
+`signoff/pending`, which CI prints; it is not a sign-off. `make datasheet` writes the datasheet's table of electrical characteristics from the last sign-off run
+(doc/datasheet.md); `make accuracy` runs make's conversion beside the same
 conversion at reltol 1e-4 and trtol 1 (hours) and prints both codes; `make plots` redraws the waveform plots.
 
 ## Simulation cost
 
-The whole converter is 483 MOSFETs (ngspice's PSP devices from the kit, through OSDI) and the controller on Icarus;
-the landed build before this one had 579. Every MOSFET is evaluated at every Newton iteration, so the budget is
-counted as MOSFET evaluations per us of converter time (architecture, "Budgets": 3.3e5). ngspice's counts are the
-same on every machine; seconds are not. On this session's machine the landed build's conv_start (30 us, typ) took
-527.6 s, 17.6 s per us, with two to four other simulations on the 8 cores (2026-12-21).
+The whole converter is 483 MOSFETs (ngspice's PSP devices from the kit, through OSDI) and the controller on Icarus.
+Every MOSFET is evaluated at every Newton iteration, so the budget is counted as MOSFET evaluations per us of
+converter time (architecture, "Budgets": 3.3e5). ngspice's counts are the same on every machine; seconds are not.
 
-| run (hand copies of the conv_start deck, 2026-12-21) | MOSFETs | Newton iterations per us | accepted / rejected points per us | MOSFET evaluations per us |
-|---|---|---|---|---|
-| landed build, xtrtol 10, typ, 30 us (signoff sim conv_start) | 579 | 1,685 | 422 / 49 | 9.8e5 |
-| this build, xtrtol 20, typ / slow_cold / fast_hot, 60 us | 483 | 1,446 / 1,430 / 1,407 | 376 / 380 / 374, 22 to 24 rejected | 7.0e5 / 6.9e5 / 6.8e5 |
+- This session's machine: conv_start (30 us, typ, the landed deck) alone took 265.6 s, 8.85 s per us (1,448
+  Newton iterations and 375 accepted points per us, 6.1 ms an iteration; signoff sim, 2026-12-21). The machine
+  has 8 cores under KVM; with 8 to 11 simulations running, `top` showed 16 % steal and each run went 1.2 to 1.7
+  times slower than alone.
+- A profile of that deck (perf): the kit's PSP model 64 % of the time, the matrix 16 %, the rest ngspice.
 
-| run of this build (2026-12-21, 7 to 10 simulations sharing the 8 cores) | converter time | Newton iterations per us | evaluations per us | s per us | wall |
+| run (2026-12-21) | MOSFETs | Newton iterations per us | accepted / rejected points per us | MOSFET evaluations per us | s per us |
 |---|---|---|---|---|---|
-| conv, typ / fast_hot, xtrtol 20 (signoff sim) | 487 us | 1,447 / 1,404 | 6.99e5 / 6.78e5 | 10.6 / 10.3 | 86 / 84 min |
-| conv, slow_cold, xtrtol 25 (hand copy of the run folder) | 487 us | 1,354 | 6.54e5 | 10.7 | 87 min |
-| make's conversion (bench one), typ, xtrtol 20 (signoff sim) | 327 us | 1,446 | 6.98e5 | 11.6 | 63 min |
+| landed build before the last, xtrtol 10, typ, 30 us (conv_start) | 579 | 1,685 | 422 / 49 | 9.8e5 | |
+| conv, xtrtol 20, typ / fast_hot, 487 us (signoff sim) | 483 | 1,447 / 1,404 | | 6.99e5 / 6.78e5 | 10.6 / 10.3 |
+| conv, slow_cold, xtrtol 25, 487 us (hand copy) | 483 | 1,354 | | 6.54e5 | 10.7 |
+| conv_typ, chgtol 1e-13, start-up breakpoints, xtrtol 15, 487 us (hand copy of the signoff run folder; the deck now) | 483 | 1,283 | 342 / 8 | 6.2e5 | 10.6 |
+| conv, the same step control at xtrtol 20, typ (signoff sim; not kept: it stopped at slow_cold and fast_hot) | 483 | 1,237 | 336 / 5 | 5.98e5 | 10.6 |
+| make's conversion (bench one), typ, xtrtol 20, 327 us (signoff sim) | 483 | 1,446 | | 6.98e5 | 11.6 |
 
-- What changed: each controller register's Q_N drives its level shifter in place of the kit's DVDD inverter, ls_up
-  lost its output inverter (the clock keeps one, in ls_clk), the cdac's switch gates come from one buffered p2b,
-  and the whole-converter decks run at xtrtol 20 instead of 10 (conv at slow_cold 25, conv_typ 7). The breakpoint
-  grid (0.5 ns for 16 ns after each clock edge) stays: every sparser grid stopped the converter. The design note on
-  whole-converter simulation time lists every attempt with its counts and codes.
-- Codes moved by at most 1 LSB from the landed build's (conv 2731 to 2730 at typ; make's conversion 2731 to 2730).
-- CI: a clean-clone run of this build's first commit (`.ci/run`, empty HOME, 2026-12-21, started 07:03) was
-  stopped by hand after conv at slow_cold stopped with "timestep too small" at 3.19 us; with three trial runs and
-  the helpers' simulations beside it, its conversions ran at half a core each. No clean-clone run of this build
-  has finished. conv_typ at xtrtol 7 has not run to its end on this build.
-- Missed: 3.3e5 evaluations per us, CI within 60 minutes (the whole-converter benches take 84 to 87 min on this
-  machine with the cores shared) and `make` within 20 minutes (63 min). Pending: sim-cost.
-- Not run this session: `make accuracy` (the reference takes hours), cal_pins, sar_offset over all 20 seeds on this build.
+- conv_typ, the longest run of CI at xtrtol 7, now runs with chgtol 1e-13, breakpoints while the OTAs start
+  and xtrtol 15: it ran to its end (codes -24577 and 24576, ideal -24576 and 24576). conv, one, conv_start and
+  cal_pins keep the landed netlists step for step. The design note on whole-converter simulation time has every
+  attempt, its counts and its stops.
+- CI: the landing of this build's first commits (stop 15 of the issue tracker, e1988c6) passed in 6,668 s
+  (111 min) on the submitting machine. CI_THIS_BUILD
+- Missed: 3.3e5 evaluations per us (best 5.98e5, conv at typ with the charge tolerance), CI within 60 minutes
+  and `make` within 20 minutes (63 min). Pending: sim-cost.
+- No room yet for the model bench's three transistor conversions (327 us each): model_agree is pending.
+- Not run this session: `make accuracy` (the reference takes hours), cal_pins.
 
 ## Waveforms
 

@@ -53,7 +53,7 @@ def statuses(table):
     # signoff's table names a row by its 'about' text
     status = {}
     for line in Path(table).read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        cells = [cell.strip().replace("\0", "|") for cell in line.replace("\\|", "\0").strip().strip("|").split("|")]
         if len(cells) == 8:
             status[cells[0]] = cells[7]
     return status
@@ -78,7 +78,7 @@ def table(rows, found, status):
         typical = [value for where, value, _ in entries if where in NOMINAL]
         sources = sorted({netlist for _, _, netlist in entries})
         lines.append(f"| {row['name']} | {limit(row)} | {number(min(values))} | "
-                     f"{number(typical[0]) if len(typical) == 1 else ''} | {number(max(values))} | "
+                     f"{number(typical[0]) if typical else ''} | {number(max(values))} | "
                      f"{row.get('unit', '')} | {len(entries)} | {', '.join(sources)} | "
                      f"{status.get(about, '')} |")
     return "\n".join(lines)

@@ -93,7 +93,8 @@ run; *minor*, a figure off by less than its margin.
        the budget of 3.3e5 and CI within 60 min are missed (pending: sim-cost). The landing of e1988c6 took
        111 min. conv_typ with chgtol 1e-13, breakpoints while the OTAs start and xtrtol 15: 1,283 iterations and
        6.2e5 evaluations per us, codes -24577 and 24576 (hand copy of the signoff run folder, 2026-12-21,
-       schematic); the same step control stopped conv at slow_cold and fast_hot, so conv keeps the landed one.
+       schematic); the same step control stopped conv at slow_cold and fast_hot, so conv keeps the landed one. A
+       clean-clone CI run of a912021 took 100 min, green (2026-12-21).
    * - R10
      - ota1 at fast_hot 105 C: one operating point for all copies fails, the bench prints -999.
      - major

@@ -44,41 +44,40 @@ each design failure met on the way has its note under `doc/notes/`.
 
 ## Results
 
-Figures from `signoff sim` runs on the committed netlists (runs named in each row; `signoff run` in CI runs the same
-decks, and ngspice gives the same figures for the same netlist), every block as transistors on the schematic with
-estimated wire loads; nothing comes from a model yet. Rows marked "this build" ran on 2026-12-21 with 483 MOSFETs
-(Q_N into the level shifters, 4-device ls_up, ls_clk, the cdac's new switch-gate drivers); the others are the
-landed build's figures of 2026-12-20 (579 MOSFETs), not rerun on this build. int1 is drawn and checked on its own
-(see "Layout"), but these rows still simulate its schematic. "Pending" rows are on `signoff/pending` with their
-reasons. No clean-clone CI run of this build finished (see "Simulation cost").
+Figures of this build (483 MOSFETs) from the clean-clone CI run of commit a912021 (`.ci/run` with an empty HOME,
+2026-12-21, 100 min, SIGNOFF OPEN for zoom and SIGNOFF PASS for int1), every analog block as transistors on the
+schematic with estimated wire loads; int1 is drawn and checked on its own (see "Layout"), but these rows still
+simulate its schematic. The model's rows come from `signoff sim` of the model bench at every corner and seed
+(2026-12-21), which that commit did not yet hold; the logic and flow rows ran in the same CI run. "Pending" rows are
+on `signoff/pending` with their reasons.
 
 | row | figure | limit | corners | source, run | status |
 |---|---|---|---|---|---|
-| convert_typ (-0.9 V and +0.9 V after calibration) | 1 LSB (largest of the two); landed build. This build's conv_typ stopped at 305 us at xtrtol 20 and has not run to its end (now at xtrtol 7) | 33 LSB | typ | schematic, conv_typ | met on the landed build |
-| code_m0p9, code_p0p9 (reported) | -0.9 V: 0 LSB (code -24576, k = 4); +0.9 V: +1 LSB (code 24577, k = 28); landed build | reported | typ | schematic, conv_typ | reported |
-| convert (row 1, +0.1 V) | this build: -1, 0, -1 LSB at typ, slow_cold, fast_hot (codes 2730, 2731, 2730; ideal 2731; landed build 2731, 2731, 2730) | ±33 LSB | all | schematic, conv (signoff sim at typ and fast_hot; slow_cold a hand copy of the run folder at xtrtol 25, the setting the deck now selects there) | met |
-| ripple (row 3) | this build: 0 LSB at every corner (the rippled conversion gives the clean one's code) | 5 LSB | all | schematic, conv (as convert) | met |
-| power (row 5) | 0.677 mW, AVDD, mean over the two conversions (167 to 487 us); landed build | 1.5 mW | typ | schematic, conv_typ | met on the landed build |
-| ota1_gain (row 4) | 113.97 to 116.16 dB, 9 of 9 runs (fast_hot 105 C least) | 90 dB | all, -40/27/105 C | schematic, ota1 | met |
-| ota1_pm (row 4) | at least 64.37 deg (fast_hot 105 C, reset), least of integrate, hold and reset | 55 deg | all, -40/27/105 C | schematic, ota1 | met |
-| ota1_cm_settle (row 4) | 0.489 us, 9 of 9 runs (0.989 to 1.489 us on the extracted int1, trial run, not in CI) | 2 us | all, -40/27/105 C | schematic, ota1_cm | met |
-| int1_gain (signoff/int1.toml) | 0.99096 / 0.99177 / 0.98997 at typ / slow_cold / fast_hot (schematic 0.99999) | 0.98 to 1.02 | all | extracted, int1_gain | met |
-| ota2_pm | at least 67.95 deg, 9 of 9 runs | 55 deg | all, -40/27/105 C | schematic, ota2 | met |
-| ota2_cm_settle | 0.489 to 0.989 us | 2 us | all, -40/27/105 C | schematic, ota2_cm | met |
-| ota1_out_cm, ota2_out_cm (review R3) | ota1 1.1963 to 1.2042 V, ota2 1.1962 to 1.2074 V | 1.2 ± 0.1 V | all, -40/27/105 C | schematic, ota1, ota2 | met |
-| offset_raw, offset_raw_sigma (row 2, reported) | landed build: mean -325 / -341 / -304 uV, sigma 2,264 / 2,122 / 2,405 uV at typ / slow_cold / fast_hot (20 seeds each; the designed half-unit shift taken off). This build, from the clean-clone run stopped by hand: +429 / +552 uV, sigma 1,800 / 1,669 uV at typ / slow_cold (20 seeds), -254 / 1,634 uV at fast_hot (10 seeds). The committed, cheaper deck (one integration) on this build: mean +429 / +372 / +487 uV, sigma 1,800 / 1,712 / 1,886 uV (20 seeds each; at typ within 1 uV of the previous deck seed by seed). Against the landed build the mean moved by about +750 uV; the mismatch draws follow the device order, which this build changed, and no other cause was found | reported | all, 20 seeds | schematic, offset | reported |
-| sar_offset_sigma (review R6) | 1.65 mV (mean 0.02 mV); landed build. This build, 2 seeds only: -2.11 and -0.70 mV, no run void (signoff sim, 2026-12-21) | 7 mV | typ, 20 seeds | schematic, sar_offset | met on the landed build |
-| q2dac_margin, q2dac_delay (review R2, R13) | this build: margin 501.43 to 502.54 ns; qclk to the code at the switch gates 3.83 to 4.15 ns (landed build 2.35 to 2.89 ns: the 4-device ls_up charges the mux's sel); q equal to the sign of y2 in every cycle | 100 ns | all | schematic, q2dac | met |
-| coarse_k_typ, coarse_k (review R1) | coarse_k 0 at every corner (this build); coarse_k_typ 0 (landed build) | 1 code | all / typ | schematic, conv, conv_typ | met |
-| sim_cost_typ (reported) | landed build 10.3 s/us (conv_typ); this build's conv_typ has not run to its end; conv 10.3 to 10.7 s/us and make's conversion 11.6 s/us with 7 to 10 simulations sharing the machine | 5 s/us (budget) | typ | conv_typ | missed (stretch row) |
+| convert_typ (-0.9 V and +0.9 V after calibration) | 1 LSB (largest of the two); conv_typ at chgtol 1e-13, xtrtol 15 | 33 LSB | typ | schematic, conv_typ (CI run of a912021) | met |
+| code_m0p9, code_p0p9 (reported) | -0.9 V: -1 LSB (code -24577, k = 4); +0.9 V: 0 LSB (code 24576, k = 28); landed build -24576 and 24577 | reported | typ | schematic, conv_typ (CI run of a912021) | reported |
+| convert (row 1, +0.1 V) | -1, 0, -1 LSB at typ, slow_cold, fast_hot (codes 2730, 2731, 2730; ideal 2731) | ±33 LSB | all | schematic, conv (CI run of a912021) | met |
+| ripple (row 3) | 0 LSB at every corner (the rippled conversion gives the clean one's code, on the symmetric schematic) | 5 LSB | all | schematic, conv (CI run of a912021) | met |
+| power (row 5) | 0.677 mW, AVDD, mean over the two conversions (167 to 487 us) | 1.5 mW | typ | schematic, conv_typ (CI run of a912021) | met |
+| ota1_gain (row 4) | 113.97 to 116.16 dB, 9 of 9 runs (fast_hot 105 C least) | 90 dB | all, -40/27/105 C | schematic, ota1 (CI run of a912021) | met on the schematic (row 4 asks for the extraction: pending) |
+| ota1_pm (row 4) | at least 64.37 deg (fast_hot 105 C), least of integrate, hold and reset | 55 deg | all, -40/27/105 C | schematic, ota1 (CI run of a912021) | met on the schematic |
+| ota1_cm_settle (row 4) | 0.489 us, 9 of 9 runs (0.989 to 1.489 us on the extracted int1, trial run, 2026-12-20, not in CI) | 2 us | all, -40/27/105 C | schematic, ota1_cm (CI run of a912021) | met on the schematic |
+| int1_gain (signoff/int1.toml) | 0.99096 / 0.99177 / 0.98997 at typ / slow_cold / fast_hot (schematic 0.99999) | 0.98 to 1.02 | all | extracted, int1_gain (CI run of a912021) | met |
+| ota2_pm | at least 67.95 deg, 9 of 9 runs | 55 deg | all, -40/27/105 C | schematic, ota2 (CI run of a912021) | met |
+| ota2_cm_settle | 0.489 to 0.989 us | 2 us | all, -40/27/105 C | schematic, ota2_cm (CI run of a912021) | met |
+| ota1_out_cm, ota2_out_cm (review R3) | ota1 1.1979 to 1.2025 V, ota2 1.2008 to 1.2026 V | 1.2 ± 0.1 V | all | schematic, ota1, ota2 (CI run of a912021) | met |
+| offset_raw, offset_raw_sigma (row 2, reported) | mean +429 / +372 / +487 uV, sigma 1,800 / 1,712 / 1,886 uV at typ / slow_cold / fast_hot (20 seeds each; the designed half-unit shift taken off). The landed build before the last (579 MOSFETs) gave -325 / -341 / -304 uV, sigma 2,264 / 2,122 / 2,405 uV; the mismatch draws follow the device order, which that build changed, and no other cause was found | reported | all, 20 seeds | schematic, offset (CI run of a912021) | reported |
+| sar_offset_sigma (review R6) | 1.53 mV over 20 seeds | 7 mV | typ, 20 seeds | schematic, sar_offset (CI run of a912021) | met |
+| q2dac_margin, q2dac_delay (review R2, R13) | margin 501.43 to 502.54 ns; qclk to the code at the switch gates 3.83 to 4.15 ns; q equal to the sign of y2 in every cycle | 100 ns | all | schematic, q2dac (CI run of a912021) | met |
+| coarse_k_typ, coarse_k (review R1) | 0 at every corner and in both conv_typ conversions | 1 code | all / typ | schematic, conv, conv_typ (CI run of a912021) | met |
+| sim_cost_typ (reported) | 10.57 s/us (conv_typ, with 4 to 11 simulations sharing the machine); 1,283 Newton iterations and 6.2e5 MOSFET evaluations per us | 5 s/us (budget) | typ | conv_typ (CI run of a912021) | missed (stretch row) |
 | offset_cal (row 2) | the larger of k forced to 15 and to 16 at 0 V: 18 to 385 uV, 14 of 59 runs over 150 uV (all from the k = 15 case; k = 16 gives 0, the model holding no noise); fast_hot seed 5 gave no figure | 150 uV | all, 20 seeds | model, model (signoff sim, 2026-12-21) | pending |
 | inl (row 6) | 4.2 to 15.3 LSB in 59 of 60 runs (worst seed 11 at every corner); fast_hot seed 5 gave no figure (its quantizer trip sweep) | 33 LSB | all, 20 seeds | model, model (signoff sim, 2026-12-21) | pending |
 | inl_nominal (project row) | 1 LSB, the nominal circuit at typ; a cdac fault by hand (16-unit group 4 % small on one side, patched copy) gives 325 LSB | 33 LSB | typ | model, model (signoff sim, 2026-12-21) | met |
 | noise (row 7) | 13.46 / 11.32 / 16.02 uV rms at typ / slow_cold / fast_hot: an estimate from ota1's .noise and sampling kT/C, not a noise simulation of the clocked loop | 20 uV | all | model, model (signoff sim, 2026-12-21) | met |
 | model_agree | not in the bench yet (CI time, see "Simulation cost"); a first cut with the conversion at typ gave 2731 on transistors and on the model, 0 LSB (scratch configuration, 2026-12-21) | 16 LSB | all | model and schematic | pending |
-| logic_bench | 0 failed checks: 245 conversions against a behavioural loop (sweep over +-1.1 V, every coarse boundary, code 32, over-range to +-1.4 V, calibration with loop offsets) and 21 resets across a conversion; the planted CoI fault gives 415 | 0 | Icarus | RTL, logic (signoff sim, 2026-12-21) | met |
-| logic_reset | 0 unknown outputs in 6,496 samples of 54 output bits (inputs X while reset is held, then random) | 0 | Icarus | RTL, logic (signoff sim, 2026-12-21) | met |
-| flow_route, flow_setup, flow_hold | 0 violations; setup slack 299.2 ns, hold slack 0.105 ns, worst of slow_1p08V_125C and fast_1p32V_m40C with a 5 % derate; 1,700 cells on a 220 x 220 um die | 0 / 0 ns / 0 ns | slow, fast | routed, flow (signoff sim, 2026-12-21) | met |
+| logic_bench | 0 failed checks: 245 conversions against a behavioural loop (sweep over +-1.1 V, every coarse boundary, code 32, over-range to +-1.4 V, calibration with loop offsets) and 21 resets across a conversion; the planted CoI fault gives 415 (patched copy by hand) | 0 | Icarus | RTL, logic (CI run of a912021; the fault caught there too) | met |
+| logic_reset | 0 unknown outputs in 6,496 samples of 54 output bits (inputs X while reset is held, then random) | 0 | Icarus | RTL, logic (CI run of a912021) | met |
+| flow_route, flow_setup, flow_hold | 0 violations; setup slack 299.2 ns, hold slack 0.105 ns, worst of slow_1p08V_125C and fast_1p32V_m40C with a 5 % derate; 1,700 cells on a 220 x 220 um die | 0 / 0 ns / 0 ns | slow, fast | routed, flow (CI run of a912021) | met |
 
 Also printed by the conversion benches (conv, 2026-12-20): the calibration common mode (review R4) y1 1.1977 to
 1.2021 V and y2 1.2004 to 1.2020 V at the end of the first fine cycle; the stored offset 1018.8 to 1020.5 LSB, of
@@ -136,8 +135,8 @@ converter time (architecture, "Budgets": 3.3e5). ngspice's counts are the same o
 
 - This session's machine: conv_start (30 us, typ, the landed deck) alone took 265.6 s, 8.85 s per us (1,448
   Newton iterations and 375 accepted points per us, 6.1 ms an iteration; signoff sim, 2026-12-21). The machine
-  has 8 cores under KVM; with 8 to 11 simulations running, `top` showed 16 % steal and each run went 1.2 to 1.7
-  times slower than alone.
+  has 8 cores under KVM; with 8 to 11 simulations running, `top` showed 16 % steal, and conv at typ ran at 10.6
+  s per us against the 7.5 its iterations take alone.
 - A profile of that deck (perf): the kit's PSP model 64 % of the time, the matrix 16 %, the rest ngspice.
 
 | run (2026-12-21) | MOSFETs | Newton iterations per us | accepted / rejected points per us | MOSFET evaluations per us | s per us |
@@ -153,11 +152,19 @@ converter time (architecture, "Budgets": 3.3e5). ngspice's counts are the same o
   and xtrtol 15: it ran to its end (codes -24577 and 24576, ideal -24576 and 24576). conv, one, conv_start and
   cal_pins keep the landed netlists step for step. The design note on whole-converter simulation time has every
   attempt, its counts and its stops.
-- CI: the landing of this build's first commits (stop 15 of the issue tracker, e1988c6) passed in 6,668 s
-  (111 min) on the submitting machine. CI_THIS_BUILD
-- Missed: 3.3e5 evaluations per us (best 5.98e5, conv at typ with the charge tolerance), CI within 60 minutes
-  and `make` within 20 minutes (63 min). Pending: sim-cost.
-- No room yet for the model bench's three transistor conversions (327 us each): model_agree is pending.
+- CI: the landing of e1988c6 passed in 6,668 s (111 min) on the submitting machine. A clean-clone run of
+  a912021 here (`.ci/run`, empty HOME, 2026-12-21, with up to three model-bench simulations of this session
+  beside it for 45 of its minutes) took 100 min: sign-off's spec group 5,607 s, its faults 394 s, green. The sum
+  of its runs' wall seconds (each run's log against its command file) is 592 min: the four whole-converter runs
+  360 min, offset and sar_offset 141, the other benches 64, the faults 27. On a machine three times slower the
+  longest run alone (93 min here) would take about 4.5 hours.
+- Room for the model bench's three transistor conversions (327 us each, about 55 min of one core each here):
+  CI's critical path is conv at typ (93 min of the 100), and its cores are full for the first 50 min, so three
+  more hour-long runs would push CI past its 120 minutes on a slower machine. The model bench lands without
+  them (pending: model_agree); its 63 runs of about a minute should fit in the idle cores beside the conversions
+  (not yet shown in a CI run).
+- Missed: 3.3e5 evaluations per us (best 5.98e5, conv at typ with the charge tolerance; kept only in conv_typ),
+  CI within 60 minutes and `make` within 20 minutes (63 min). Pending: sim-cost.
 - Not run this session: `make accuracy` (the reference takes hours), cal_pins.
 
 ## Waveforms

@@ -54,13 +54,50 @@ their worst) and fast_hot (ff, 3.6 V, 105 C, at their best); the OTA rows also a
 
 ## Electrical characteristics
 
-Every row of the sign-off, from one `signoff run` of `signoff/zoom.toml` and `signoff/int1.toml` (the run is
-named below the table). "least" and "greatest" are over all runs of the row (corners, temperatures and seeds);
+Every row of the sign-off. This table: the clean-clone CI run of commit a912021 (`.ci/run`, 2026-12-21: `signoff
+run` of `signoff/zoom.toml` and `signoff/int1.toml`) and, for the model's rows, `signoff sim` of the model bench at
+every corner and seed (2026-12-21), which that commit did not yet hold. "least" and "greatest" are over all runs of the row (corners, temperatures and seeds);
 "typical" is the run at typ, 27 C, without mismatch; "source" is the netlist signoff simulated (schematic,
 extracted, configured for logic and model benches, routed for the flow). Noise is an estimate from `.noise` and
 sampling kT/C, not a transient noise figure.
 
 <!-- electrical characteristics: written by doc/datasheet_table.py (make datasheet) -->
+| row | limit | least | typical | greatest | unit | runs | source | status |
+|---|---|---|---|---|---|---|---|---|
+| convert_typ | at most 33 | 1 | 1 | 1 | LSB | 1 | schematic | met on the schematic |
+| code_m0p9 | reported | -1 | -1 | -1 | LSB | 1 | schematic | measured on the schematic (stretch) |
+| code_p0p9 | reported | 0 | 0 | 0 | LSB | 1 | schematic | measured on the schematic (stretch) |
+| convert | -33 to 33 | -1 | -1 | 0 | LSB | 3 | schematic | met on the schematic |
+| offset_cal | at most 150 | | | | uV | none | | not measured |
+| offset_cal_stretch | at most 50 (stretch) | | | | uV | none | | not measured (stretch) |
+| offset_raw | reported | -2199 |  | 3763 | uV | 60 | schematic | measured on the schematic (stretch) |
+| offset_raw_sigma | reported | 1712 |  | 1886 | uV | 3 | schematic | measured on the schematic (stretch) |
+| ripple | at most 5 | 0 | 0 | 0 | LSB | 3 | schematic | met on the schematic |
+| ota1_gain | at least 90 | 114 | 115.7 | 116.2 | dB | 9 | schematic | met on the schematic |
+| ota1_pm | at least 55 | 64.37 | 76.33 | 87.34 | deg | 9 | schematic | met on the schematic |
+| ota1_cm_settle | at most 2 | 0.489 | 0.489 | 0.489 | us | 9 | schematic | met on the schematic |
+| ota2_pm | at least 55 | 67.95 | 96.91 | 113.2 | deg | 9 | schematic | met on the schematic |
+| ota2_cm_settle | at most 2 | 0.489 | 0.489 | 0.989 | us | 9 | schematic | met on the schematic |
+| power | at most 1.5 | 0.6767 | 0.6767 | 0.6767 | mW | 2 | schematic | met on the schematic |
+| inl | at most 33 | | | | LSB | none | | not measured |
+| inl_stretch | at most 16 (stretch) | | | | LSB | none | | not measured (stretch) |
+| noise | at most 20 | 11.32 | 13.46 | 16.02 | uV | 3 | schematic | met on the schematic |
+| model_agree | at most 16 | | | | LSB | none | | not measured |
+| logic_bench | at most 0 | 0 | 0 | 0 | count | 1 | configured | met |
+| logic_reset | at most 0 | 0 | 0 | 0 | count | 1 | configured | met |
+| flow_route | at most 0 | 0 | 0 | 0 | count | 1 | configured | met |
+| flow_setup | at least 0 | 299.2 | 299.2 | 299.2 | ns | 1 | configured | met |
+| flow_hold | at least 0 | 0.105 | 0.105 | 0.105 | ns | 1 | configured | met |
+| coarse_k_typ | at most 1 | 0 | 0 | 0 | codes | 1 | schematic | met on the schematic |
+| coarse_k | at most 1 | 0 | 0 | 0 | codes | 3 | schematic | met on the schematic |
+| sim_cost_typ | at most 5 (stretch) | 10.57 | 10.57 | 10.57 | s/us | 1 | schematic | missed on the schematic (stretch) |
+| q2dac_margin | at least 100 | 501.4 | 501.7 | 502.5 | ns | 3 | schematic | met on the schematic |
+| q2dac_delay | reported | 3.825 | 3.868 | 4.15 | ns | 3 | schematic | measured on the schematic (stretch) |
+| ota1_out_cm | 1.1 to 1.3 | 1.198 | 1.2 | 1.202 | V | 6 | schematic | met on the schematic |
+| ota2_out_cm | 1.1 to 1.3 | 1.201 | 1.201 | 1.203 | V | 6 | schematic | met on the schematic |
+| sar_offset_sigma | at most 7 | 1.53 |  | 1.53 | mV | 1 | schematic | met on the schematic |
+| inl_nominal | at most 33 | 1 | 1 | 1 | LSB | 1 | schematic | met on the schematic |
+| int1_gain | 0.98 to 1.02 | 0.99 | 0.991 | 0.9918 |  | 3 | layout | met |
 <!-- end of electrical characteristics -->
 
 ## Conversion timing

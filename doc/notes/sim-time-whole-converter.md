@@ -168,3 +168,5 @@ was changed; 2026-12-21, 7 to 10 simulations sharing the 8 cores):
   the landed netlist, step for step (its run folders compared line by line with the landed ones), since no setting
   with chgtol 1e-13 was shown to its end at slow_cold and fast_hot; to that end every deck now places Xadc itself,
   after its own step control.
+- In the clean-clone CI run of a912021 (2026-12-21, 100 min, green) conv_typ gave -24577 and 24576 at 1,283
+  iterations per us, the counts of the hand copy to the iteration rate, and conv 2730, 2731 and 2730 as before.

@@ -125,6 +125,15 @@ def top_plate_total(blocks, side):
     return side_array(blocks, side).sum() + half + blocks.top_parasitic
 
 
+def top_plate_mean(blocks):
+    return (top_plate_total(blocks, "p") + top_plate_total(blocks, "n")) / 2
+
+
+def ota1_input_side(blocks):
+    # what ota1's virtual ground carries in ph2: the top plates and its own input gates
+    return top_plate_mean(blocks) + blocks.ota1_input_cap
+
+
 # DAC
 def code_groups(d):
     # the controller's enc(): groups (16, 8, 4, 2, 1, 1); 32 is the only code with the last group
@@ -180,7 +189,7 @@ def quantizer_decision(blocks, y1, y2, previous):
 # FINE LOOP
 def fine_decisions(blocks, vinp, vinn, k):
     ci = integrating_cap(blocks)
-    c_in1 = (top_plate_total(blocks, "p") + top_plate_total(blocks, "n")) / 2 + blocks.ota1_input_cap
+    c_in1 = ota1_input_side(blocks)
     leak1, gain1 = integrator_step(blocks.ota1_gain, c_in1, ci)
     settle1 = 1 - settling_error(blocks.ota1_gbw_hz, c_in1, ci)
     # int2: Cs2 on its virtual ground against Ci2 = 2 Cs2
@@ -245,13 +254,12 @@ def differential_pins(vin):
 
 
 def convert_value_q2(blocks, vinp, vinn, k=None, calibrating=False):
-    coarse = coarse_search(blocks, vinp, vinn)
     if calibrating:
         coarse = np.full(np.shape(vinp), K_CAL, dtype=np.int64)
     elif k is not None:
         coarse = np.full(np.shape(vinp), k, dtype=np.int64)
     else:
-        coarse = clamped_coarse(coarse)
+        coarse = clamped_coarse(coarse_search(blocks, vinp, vinn))
     acc1, acc2 = coi_accumulate(fine_decisions(blocks, vinp, vinn, coarse))
     return conversion_value_q2(coarse, acc2), coarse, acc1, acc2
 
@@ -303,7 +311,7 @@ def inl_lsb(blocks, offset_q2, points=2201):
     return largest_magnitude(inl)
 
 
-def extreme_fraction(coarse, acc2):
+def extreme_fraction(acc2):
     m = np.asarray(acc2) / DEN
     return float(m.min()), float(m.max())
 
@@ -318,14 +326,14 @@ def coi_noise_gain():
 def sampled_ktc_v2(blocks):
     # kT/C on each side, in ph1 (sampling) and in ph2 (transfer): 4 kT/C differential
     kelvin = blocks.temperature_c + 273.15
-    c_sample = (top_plate_total(blocks, "p") + top_plate_total(blocks, "n")) / 2
+    c_sample = top_plate_mean(blocks)
     return 4 * BOLTZMANN * kelvin / c_sample
 
 
 def ota1_sampled_v2(blocks):
     # white input density through the ph2 loop: S pi GBW / (2 beta), referred to the input by Ci1 / Cs
     ci = integrating_cap(blocks)
-    c_in = (top_plate_total(blocks, "p") + top_plate_total(blocks, "n")) / 2 + blocks.ota1_input_cap
+    c_in = ota1_input_side(blocks)
     c_signal = (sum(blocks.cdac_p) + sum(blocks.cdac_n)) / 2
     beta = ci / (ci + c_in)
     return blocks.ota1_noise_v2_hz * math.pi * blocks.ota1_gbw_hz / (2 * beta) * (ci / c_signal) ** 2
@@ -339,8 +347,8 @@ def model_figures(blocks, inl_points=2201):
     offset_q2 = calibration_offset_q2(blocks)
     offset_k15 = offset_after_calibration_uv(blocks, offset_q2, 15)
     offset_k16 = offset_after_calibration_uv(blocks, offset_q2, 16)
-    vin, inl, coarse, acc2 = inl_sweep(blocks, offset_q2, inl_points)
-    m_low, m_high = extreme_fraction(coarse, acc2)
+    vin, inl, _, acc2 = inl_sweep(blocks, offset_q2, inl_points)
+    m_low, m_high = extreme_fraction(acc2)
     return {"offset_q2": offset_q2, "offset_k15_uv": offset_k15, "offset_k16_uv": offset_k16,
             "offset_cal_uv": larger_magnitude(offset_k15, offset_k16), "inl_lsb": largest_magnitude(inl),
             "m_min": m_low, "m_max": m_high, "noise_uv": thermal_noise_uv(blocks),

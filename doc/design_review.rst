@@ -183,13 +183,12 @@ run; *minor*, a figure off by less than its margin.
      - every configuration solves in 9 of 9 runs on the schematic and on the extracted int1; the schematic's
        figures unchanged, least pm 64.3665 deg (signoff sim, 2026-12-20).
    * - drawn 3
-     - Row 4's margin on the extracted ota1 core is about 7 deg lower than on the schematic, and the AC copies'
-       operating points do not solve on it at three of nine corners and temperatures.
+     - Whole drawn int1, loaded as in the converter: row 4's margin fails 55 deg in reset on fast transistors
+       at 105 C; voltage injection alone at the gates reads high.
      - major
-     - None yet: the AC copies keep the schematic core; pending ``ota1-ac-extracted``.
-     - ota1 bench with the extracted core (trial runs).
-     - pm 57.0 deg at fast_hot 105 C on the extracted core against 64.4 deg on the schematic (trial runs,
-       2026-12-20).
+     - Pending ``ota1-ac-extracted``.
+     - double-injection runs.
+     - failing.
    * - drawn 4
      - p1t and p2t couple unequally into topp and topn in the Ci1 cell (their gate lines are not mirrored): about
        100 uV of offset per cycle; 26 fF across each Ci1 lowers the gain to 0.99.
@@ -213,8 +212,8 @@ run; *minor*, a figure off by less than its margin.
      - Not yet: carried by the issue on the drawn first integrator; pending ``int1-in-converter`` and
        ``ota1-ac-extracted``.
      - ota1 and ota1_cm on the extracted int1 in all nine runs; conv and conv_typ on it at every corner.
-     - trial runs on the extracted core: pm 57.0 deg at fast_hot 105 C against 64.4 on the schematic; three of nine
-       operating points unsolved (2026-12-20, extracted).
+     - see drawn 3; three of nine operating points unsolved on the extracted core (trial runs, 2026-12-20,
+       extracted).
    * - R15
      - No transistor conversion reaches a coarse threshold, the over-range parts of the interval or k = 30 with
        code_b = 32 (since the half-unit shift: -0.9 V at k = 4, +0.9 V at k = 28, +0.1 V at k = 17, m 0.5 or 0.61).

@@ -59,7 +59,7 @@ on `signoff/pending` with their reasons.
 | ripple (row 3) | 0 LSB at every corner (the rippled conversion gives the clean one's code, on the symmetric schematic) | 5 LSB | all | schematic, conv (CI run of a912021) | met |
 | power (row 5) | 0.677 mW, AVDD, mean over the two conversions (167 to 487 us) | 1.5 mW | typ | schematic, conv_typ (CI run of a912021) | met |
 | ota1_gain (row 4) | 113.97 to 116.16 dB, 9 of 9 runs (fast_hot 105 C least) | 90 dB | all, -40/27/105 C | schematic, ota1 (CI run of a912021) | met on the schematic (row 4 asks for the extraction: pending) |
-| ota1_pm (row 4) | at least 64.37 deg (fast_hot 105 C), least of integrate, hold and reset | 55 deg | all, -40/27/105 C | schematic, ota1 (CI run of a912021) | met on the schematic |
+| ota1_pm (row 4) | at least 64.37 deg (fast_hot 105 C), least of integrate, hold and reset | 55 deg | all, -40/27/105 C | schematic, ota1 (CI run of a912021) | met on the schematic, failing on the drawn int1 (pending) |
 | ota1_cm_settle (row 4) | 0.489 us, 9 of 9 runs (0.989 to 1.489 us on the extracted int1, trial run, 2026-12-20, not in CI) | 2 us | all, -40/27/105 C | schematic, ota1_cm (CI run of a912021) | met on the schematic |
 | int1_gain (signoff/int1.toml) | 0.99096 / 0.99177 / 0.98997 at typ / slow_cold / fast_hot (schematic 0.99999) | 0.98 to 1.02 | all | extracted, int1_gain (CI run of a912021) | met |
 | ota2_pm | at least 67.95 deg, 9 of 9 runs | 55 deg | all, -40/27/105 C | schematic, ota2 (CI run of a912021) | met |

@@ -146,7 +146,7 @@ figure, met or not.
 | offset after calibration (row 2) | on the model the k = 15 case sets the figure (up to 385 uV); the k = 16 case, the one the converter takes at 0 V, needs the calibration's noise in the model |
 | INL (row 6) | 4.2 to 15.3 LSB on the model, but one of 60 runs gives no figure |
 | model against transistors | the model bench does not yet convert on transistors (CI time) |
-| row 4 on the drawn int1 | int1 is drawn and signed off alone; the converter and row 4 still simulate its schematic |
+| row 4 on the drawn int1 | int1 is drawn and signed off alone; the converter and row 4 still simulate its schematic. On the drawn int1 the phase margin fails 55 deg in reset on fast transistors at 105 C |
 | plots | the OTA loop at three temperatures and the ripple response are not drawn |
 | simulation cost | 6e5 to 7e5 MOSFET evaluations per us against a budget of 3.3e5 |
 | phase_gen's gap at 3.6 V, -40 C | 3.92 ns at ff and 4.64 ns at ss against 5 ns (crossed corners, unit bench) |

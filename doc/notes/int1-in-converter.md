@@ -29,9 +29,12 @@
   solution. With them the bench solves in all nine runs, on the extracted int1 and on the schematic alike, with the
   schematic's figures unchanged (least pm 64.3665 deg at fast_hot 105 C, A0 113.97 to 116.16 dB).
 - Not mended: with the extracted ota1 core in the AC copies, the ops failed at typ 27 C and slow_cold -40 and 27 C,
-  with or without rshunt and with the nodesets (a singular matrix at the Miller node zn in one run). Where they
-  solved: pm 74.2 / 69.1 / 62.6 deg at typ and 67.8 / 63.1 / 57.0 deg at fast_hot (-40 / 27 / 105 C), about 7 deg
-  under the schematic core. Row 4's margin therefore comes from the schematic core (pending: ota1-ac-extracted).
+  with or without rshunt and with the nodesets (a singular matrix at the Miller node zn in one run). The margins
+  where they solved read high: voltage injection at the OTA's gates alone leaves out the gates' load on the reset
+  path, and the copies lack int1's own output wiring. A double-injection run (voltage and current) at ota1's output
+  on the whole drawn int1, loaded as in the converter, finds the reset margin failing 55 deg on fast transistors at
+  105 C, where the schematic meets it. Row 4's margin therefore comes from the schematic core (pending:
+  ota1-ac-extracted).
 
 ## Faults on a drawn block
 - A patch to cells/ota1.spice does not reach an extracted int1, which signoff builds from the GDS. The CMFB fault

@@ -187,7 +187,7 @@ run; *minor*, a figure off by less than its margin.
        at 105 C; voltage injection alone at the gates reads high.
      - major
      - Pending ``ota1-ac-extracted``.
-     - double-injection runs.
+     - double-injection runs, extracted.
      - failing.
    * - drawn 4
      - p1t and p2t couple unequally into topp and topn in the Ci1 cell (their gate lines are not mirrored): about

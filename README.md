@@ -69,7 +69,7 @@ on `signoff/pending` with their reasons.
 | sar_offset_sigma (review R6) | 1.53 mV over 20 seeds | 7 mV | typ, 20 seeds | schematic, sar_offset (CI run of a912021) | met |
 | q2dac_margin, q2dac_delay (review R2, R13) | margin 501.43 to 502.54 ns; qclk to the code at the switch gates 3.83 to 4.15 ns; q equal to the sign of y2 in every cycle | 100 ns | all | schematic, q2dac (CI run of a912021) | met |
 | coarse_k_typ, coarse_k (review R1) | 0 at every corner and in both conv_typ conversions | 1 code | all / typ | schematic, conv, conv_typ (CI run of a912021) | met |
-| sim_cost_typ (reported) | 10.57 s/us (conv_typ, with 4 to 11 simulations sharing the machine); 1,283 Newton iterations and 6.2e5 MOSFET evaluations per us | 5 s/us (budget) | typ | conv_typ (CI run of a912021) | missed (stretch row) |
+| sim_cost_typ (reported) | 10.57 s/us on the machine of 2026-12-21 (CI run of a912021, 4 to 11 simulations sharing it); 3.936 s/us on the machine of 2026-12-22 (CI run of 3373aea); 1,283 Newton iterations and 6.2e5 MOSFET evaluations per us in both | 5 s/us (budget) | typ | schematic, conv_typ (CI runs of a912021 and 3373aea) | missed on the first machine, met on the second (stretch row); the evaluations miss their budget (pending: sim-cost) |
 | offset_cal (row 2) | the larger of k forced to 15 and to 16 at 0 V: 18 to 385 uV, 14 of 59 runs over 150 uV (all from the k = 15 case; k = 16 gives 0, the model holding no noise); fast_hot seed 5 gave no figure | 150 uV | all, 20 seeds | model, model (signoff sim, 2026-12-21) | pending |
 | inl (row 6) | 4.2 to 15.3 LSB in 59 of 60 runs (worst seed 11 at every corner); fast_hot seed 5 gave no figure (its quantizer trip sweep) | 33 LSB | all, 20 seeds | model, model (signoff sim, 2026-12-21) | pending |
 | inl_nominal (project row) | 1 LSB, the nominal circuit at typ; a cdac fault by hand (16-unit group 4 % small on one side, patched copy) gives 325 LSB | 33 LSB | typ | model, model (signoff sim, 2026-12-21) | met |
@@ -133,7 +133,7 @@ The whole converter is 483 MOSFETs (ngspice's PSP devices from the kit, through 
 Every MOSFET is evaluated at every Newton iteration, so the budget is counted as MOSFET evaluations per us of
 converter time (architecture, "Budgets": 3.3e5). ngspice's counts are the same on every machine; seconds are not.
 
-- This session's machine: conv_start (30 us, typ, the landed deck) alone took 265.6 s, 8.85 s per us (1,448
+- The machine of 2026-12-21: conv_start (30 us, typ, the landed deck) alone took 265.6 s, 8.85 s per us (1,448
   Newton iterations and 375 accepted points per us, 6.1 ms an iteration; signoff sim, 2026-12-21). The machine
   has 8 cores under KVM; with 8 to 11 simulations running, `top` showed 16 % steal, and conv at typ ran at 10.6
   s per us against the 7.5 its iterations take alone.
@@ -152,19 +152,34 @@ converter time (architecture, "Budgets": 3.3e5). ngspice's counts are the same o
   and xtrtol 15: it ran to its end (codes -24577 and 24576, ideal -24576 and 24576). conv, one, conv_start and
   cal_pins keep the landed netlists step for step. The design note on whole-converter simulation time has every
   attempt, its counts and its stops.
-- CI: the landing of e1988c6 passed in 6,668 s (111 min) on the submitting machine. A clean-clone run of
-  a912021 here (`.ci/run`, empty HOME, 2026-12-21, with up to three model-bench simulations of this session
-  beside it for 45 of its minutes) took 100 min: sign-off's spec group 5,607 s, its faults 394 s, green. The sum
-  of its runs' wall seconds (each run's log against its command file) is 592 min: the four whole-converter runs
-  360 min, offset and sar_offset 141, the other benches 64, the faults 27. On a machine three times slower the
-  longest run alone (93 min here) would take about 4.5 hours.
-- Room for the model bench's three transistor conversions (327 us each, about 55 min of one core each here):
+- CI on the machine of 2026-12-21: the landing of e1988c6 passed in 6,668 s (111 min) on the submitting machine. A
+  clean-clone run of a912021 (`.ci/run`, empty HOME, 2026-12-21, with up to three model-bench simulations of that
+  session beside it for 45 of its minutes) took 100 min: sign-off's spec group 5,607 s, its faults 394 s, green.
+  The sum of its runs' wall seconds (each run's log against its command file) is 592 min: the four whole-converter
+  runs 360 min, offset and sar_offset 141, the other benches 64, the faults 27. On a machine three times slower the
+  longest run alone (93 min there) would take about 4.5 hours.
+- Room for the model bench's three transistor conversions (327 us each, about 55 min of one core each there):
   CI's critical path is conv at typ (93 min of the 100), and its cores are full for the first 50 min, so three
   more hour-long runs would push CI past its 120 minutes on a slower machine. The model bench lands without
-  them (pending: model_agree); its 63 runs of about a minute should fit in the idle cores beside the conversions
-  (not yet shown in a CI run).
-- Missed: 3.3e5 evaluations per us (best 5.98e5, conv at typ with the charge tolerance; kept only in conv_typ),
-  CI within 60 minutes and `make` within 20 minutes (63 min). Pending: sim-cost.
+  them (pending: model_agree); its 63 runs of about a minute fit in the idle cores beside the conversions (CI
+  run of 3373aea, 2026-12-22).
+- CI on the machine of 2026-12-22: a clean-clone run of 3373aea (`.ci/run`, empty HOME, nothing else running) took
+  38 min 24 s, green, SIGNOFF OPEN for zoom and SIGNOFF PASS for int1. The whole-converter runs made the same
+  Newton iterations per us as on the first machine (conv_typ also the same accepted and rejected points) in 37 to
+  41 % of its seconds (table below). The sum of its runs' wall seconds (each run's log against its command file) is
+  237 min: the four whole-converter runs 135 min, offset and sar_offset 47, the model bench 31, the other benches
+  16, the faults 8, int1_gain 1; the OpenROAD flow 4 more. conv at typ (35 min) is the critical path. `make` was
+  not timed on this machine.
+
+| run (CI run of 3373aea, 2026-12-22, 487 us, schematic) | MOSFETs | Newton iterations per us | time points per us (rejected) | MOSFET evaluations per us | s per us |
+|---|---|---|---|---|---|
+| conv, typ, xtrtol 20 | 483 | 1,447 | 402 (23) | 6.99e5 | 4.33 |
+| conv, slow_cold, xtrtol 25 | 483 | 1,354 | 383 (16) | 6.54e5 | 4.08 |
+| conv, fast_hot, xtrtol 20 | 483 | 1,404 | 398 (22) | 6.78e5 | 4.23 |
+| conv_typ, chgtol 1e-13, xtrtol 15 | 483 | 1,283 | 351 (8) | 6.20e5 | 3.94 |
+
+- Missed: 3.3e5 evaluations per us (best 5.98e5, conv at typ with the charge tolerance; kept only in conv_typ);
+  on the machine of 2026-12-21 also CI within 60 minutes and `make` within 20 minutes (63 min). Pending: sim-cost.
 - Not run this session: `make accuracy` (the reference takes hours), cal_pins.
 
 ## Waveforms
